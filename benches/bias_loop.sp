@@ -1,0 +1,29 @@
+Aqunel bias_loop: closed-loop response of the reference buffer, iref to vbias
+
+.include $ROOT/spice/passives.spice
+.include $ROOT/spice/aqunel.spice
+
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 0.5
+iref vdd iref dc 250u ac 1
+rref vdd iref 1meg
+vstep1 step1_drive 0 {vdd}
+rstep1 step1_drive step1_n 1k
+vstep2 step2_drive 0 {vdd}
+rstep2 step2_drive step2_n 1k
+vstep3 step3_drive 0 {vdd}
+rstep3 step3_drive step3_n 1k
+rin_p in_p 0 50
+rin_n in_n 0 50
+rload_p out_p 0 50
+rload_n out_n 0 50
+
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 10G
+wrdata loop.txt v(xdut.vbias)
+.endc
+.end
