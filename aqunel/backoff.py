@@ -89,9 +89,12 @@ def plot(rows, best, picked, path):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     top.plot(length, [row["nf_db"] for row in rows], "o-", label="Trans1 at Q = 7")
     top.plot(length, [row["nf_lossless_db"] for row in rows], "s--", label="Trans1 lossless")
-    for row, text, colour in ((best, "NFmin match", "tab:red"), (picked, "chosen", "tab:green")):
-        top.axvline(row["length_um"], color=colour, lw=1)
-        top.annotate(text, (row["length_um"], row["nf_db"]), textcoords="offset points", xytext=(4, 6), color=colour)
+    top.axvline(best["length_um"], color="tab:red", lw=1)
+    top.annotate("NFmin match", (best["length_um"], best["nf_lossless_db"]), textcoords="offset points",
+                 xytext=(6, 8), color="tab:red")
+    top.axvline(picked["length_um"], color="tab:green", lw=1)
+    top.annotate("chosen", (picked["length_um"], picked["nf_db"]), textcoords="offset points",
+                 xytext=(-6, 10), ha="right", color="tab:green")
     top.set_ylabel("NF at 24 GHz (dB)")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)

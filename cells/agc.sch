@@ -15,6 +15,34 @@ whenever w or ng changes.} 700 -330 0 0 0.3 0.3 {}
 T {gate feed 10.4 k
 High enough that each gate floats at RF.} -1120 260 0 0 0.3 0.3 {}
 T {estimated wire loads} 1400 -150 0 0 0.3 0.3 {}
+N -440 -200 -440 -180 {lab=step1_n}
+N -440 -120 -440 -100 {lab=g1}
+N -440 -40 -440 -20 {lab=step2_n}
+N -440 40 -440 60 {lab=g2}
+N -440 120 -440 140 {lab=step3_n}
+N -440 200 -440 220 {lab=g3}
+N -140 30 -140 60 {lab=col_p}
+N -140 -60 -140 -30 {lab=col_n}
+N -140 0 -70 0 {lab=vdd}
+N 140 30 140 60 {lab=col_n}
+N 140 -60 140 -30 {lab=col_p}
+N 70 0 140 0 {lab=vdd}
+N 400 30 400 60 {lab=col_p}
+N 400 -60 400 -30 {lab=col_n}
+N 400 0 470 0 {lab=vdd}
+N 680 30 680 60 {lab=col_n}
+N 680 -60 680 -30 {lab=col_p}
+N 610 0 680 0 {lab=vdd}
+N 940 30 940 60 {lab=col_p}
+N 940 -60 940 -30 {lab=col_n}
+N 940 0 1010 0 {lab=vdd}
+N 1220 30 1220 60 {lab=col_n}
+N 1220 -60 1220 -30 {lab=col_p}
+N 1150 0 1220 0 {lab=vdd}
+N 1440 -50 1440 -30 {lab=col_p}
+N 1440 30 1440 50 {lab=vss}
+N 1610 -50 1610 -30 {lab=col_n}
+N 1610 30 1610 50 {lab=vss}
 C {iopin.sym} -1120 -420 0 0 {name=p1 lab=col_p}
 C {iopin.sym} -1120 -390 0 0 {name=p2 lab=col_n}
 C {iopin.sym} -1120 -360 0 0 {name=p3 lab=step1_n}
@@ -39,34 +67,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 1 {name=M3N l=0.4u w=45u ng=9 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cpara.sym} 1440 0 0 0 {name=WCP model=cparasitic C=6f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1610 0 0 0 {name=WCN model=cparasitic C=6f spiceprefix=X}
-N -440 -180 -440 -200 {lab=step1_n}
-N -440 -120 -440 -100 {lab=g1}
-N -440 -20 -440 -40 {lab=step2_n}
-N -440 40 -440 60 {lab=g2}
-N -440 140 -440 120 {lab=step3_n}
-N -440 200 -440 220 {lab=g3}
-N -140 30 -140 60 {lab=col_p}
-N -140 -30 -140 -60 {lab=col_n}
-N -140 0 -70 0 {lab=vdd}
-N 140 30 140 60 {lab=col_n}
-N 140 -30 140 -60 {lab=col_p}
-N 140 0 70 0 {lab=vdd}
-N 400 30 400 60 {lab=col_p}
-N 400 -30 400 -60 {lab=col_n}
-N 400 0 470 0 {lab=vdd}
-N 680 30 680 60 {lab=col_n}
-N 680 -30 680 -60 {lab=col_p}
-N 680 0 610 0 {lab=vdd}
-N 940 30 940 60 {lab=col_p}
-N 940 -30 940 -60 {lab=col_n}
-N 940 0 1010 0 {lab=vdd}
-N 1220 30 1220 60 {lab=col_n}
-N 1220 -30 1220 -60 {lab=col_p}
-N 1220 0 1150 0 {lab=vdd}
-N 1440 -30 1440 -50 {lab=col_p}
-N 1440 30 1440 50 {lab=vss}
-N 1610 -30 1610 -50 {lab=col_n}
-N 1610 30 1610 50 {lab=vss}
 C {lab_pin.sym} -440 -200 0 1 {name=l1 sig_type=std_logic lab=step1_n}
 C {lab_pin.sym} -440 -100 0 1 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -440 -40 0 1 {name=l3 sig_type=std_logic lab=step2_n}

@@ -14,6 +14,68 @@ With Lload2 it forms the L-match that raises
 50 ohm to about 150 ohm at the collector.} -330 -450 0 0 0.3 0.3 {}
 T {estimated wire loads} -1400 390 0 0 0.3 0.3 {}
 T {vdd decoupling, 4 x 1.35 pF} -350 720 0 0 0.3 0.3 {}
+N -180 -120 -180 -90 {lab=col_p}
+N -180 -60 -110 -60 {lab=vss}
+N -180 130 -180 160 {lab=emit_p}
+N -180 100 -110 100 {lab=vss}
+N -180 -30 -180 70 {lab=mid_p}
+N -440 -210 -440 -190 {lab=cas_p}
+N -440 -130 -440 -110 {lab=dcp}
+N -440 70 -440 90 {lab=in_p}
+N -440 150 -440 170 {lab=base_p}
+N -700 -300 -700 -280 {lab=vcas}
+N -700 -220 -700 -200 {lab=cas_p}
+N -700 -140 -700 -120 {lab=dcp}
+N -700 -60 -700 -40 {lab=vss}
+N -700 70 -700 90 {lab=vbias}
+N -700 150 -700 170 {lab=base_p}
+N -180 -340 -180 -320 {lab=col_p}
+N -180 -260 -180 -240 {lab=out_p}
+N -160 350 -160 370 {lab=base_p}
+N -160 430 -160 450 {lab=vss}
+N -330 350 -330 370 {lab=mid_p}
+N -330 430 -330 450 {lab=vss}
+N -500 350 -500 370 {lab=col_p}
+N -500 430 -500 450 {lab=vss}
+N -670 350 -670 370 {lab=emit_p}
+N -670 430 -670 450 {lab=vss}
+N -840 350 -840 370 {lab=out_p}
+N -840 430 -840 450 {lab=vss}
+N 180 -120 180 -90 {lab=col_n}
+N 110 -60 180 -60 {lab=vss}
+N 180 130 180 160 {lab=emit_n}
+N 110 100 180 100 {lab=vss}
+N 180 -30 180 70 {lab=mid_n}
+N 440 -210 440 -190 {lab=cas_n}
+N 440 -130 440 -110 {lab=dcn}
+N 440 70 440 90 {lab=in_n}
+N 440 150 440 170 {lab=base_n}
+N 700 -300 700 -280 {lab=vcas}
+N 700 -220 700 -200 {lab=cas_n}
+N 700 -140 700 -120 {lab=dcn}
+N 700 -60 700 -40 {lab=vss}
+N 700 70 700 90 {lab=vbias}
+N 700 150 700 170 {lab=base_n}
+N 180 -340 180 -320 {lab=col_n}
+N 180 -260 180 -240 {lab=out_n}
+N 160 350 160 370 {lab=base_n}
+N 160 430 160 450 {lab=vss}
+N 330 350 330 370 {lab=mid_n}
+N 330 430 330 450 {lab=vss}
+N 500 350 500 370 {lab=col_n}
+N 500 430 500 450 {lab=vss}
+N 670 350 670 370 {lab=emit_n}
+N 670 430 670 450 {lab=vss}
+N 840 350 840 370 {lab=out_n}
+N 840 430 840 450 {lab=vss}
+N -330 570 -330 590 {lab=vdd}
+N -330 650 -330 670 {lab=vss}
+N -110 570 -110 590 {lab=vdd}
+N -110 650 -110 670 {lab=vss}
+N 110 570 110 590 {lab=vdd}
+N 110 650 110 670 {lab=vss}
+N 330 570 330 590 {lab=vdd}
+N 330 650 330 670 {lab=vss}
 C {iopin.sym} -1560 -420 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1560 -390 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -1560 -360 0 0 {name=p3 lab=emit_p}
@@ -56,70 +118,6 @@ C {sg13g2_pr/cap_cmim.sym} -330 620 0 0 {name=CD1 model=cap_cmim w=30e-6 l=30e-6
 C {sg13g2_pr/cap_cmim.sym} -110 620 0 0 {name=CD2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 110 620 0 0 {name=CD3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 330 620 0 0 {name=CD4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-N -180 -90 -180 -120 {lab=col_p}
-N -180 -60 -110 -60 {lab=vss}
-N -180 130 -180 160 {lab=emit_p}
-N -180 100 -110 100 {lab=vss}
-N -180 -30 -180 20 {lab=mid_p}
-N -180 20 -180 70 {lab=mid_p}
-N -440 -190 -440 -210 {lab=cas_p}
-N -440 -130 -440 -110 {lab=dcp}
-N -440 90 -440 70 {lab=in_p}
-N -440 150 -440 170 {lab=base_p}
-N -700 -280 -700 -300 {lab=vcas}
-N -700 -220 -700 -200 {lab=cas_p}
-N -700 -120 -700 -140 {lab=dcp}
-N -700 -60 -700 -40 {lab=vss}
-N -700 90 -700 70 {lab=vbias}
-N -700 150 -700 170 {lab=base_p}
-N -180 -320 -180 -340 {lab=col_p}
-N -180 -260 -180 -240 {lab=out_p}
-N -160 370 -160 350 {lab=base_p}
-N -160 430 -160 450 {lab=vss}
-N -330 370 -330 350 {lab=mid_p}
-N -330 430 -330 450 {lab=vss}
-N -500 370 -500 350 {lab=col_p}
-N -500 430 -500 450 {lab=vss}
-N -670 370 -670 350 {lab=emit_p}
-N -670 430 -670 450 {lab=vss}
-N -840 370 -840 350 {lab=out_p}
-N -840 430 -840 450 {lab=vss}
-N 180 -90 180 -120 {lab=col_n}
-N 180 -60 110 -60 {lab=vss}
-N 180 130 180 160 {lab=emit_n}
-N 180 100 110 100 {lab=vss}
-N 180 -30 180 20 {lab=mid_n}
-N 180 20 180 70 {lab=mid_n}
-N 440 -190 440 -210 {lab=cas_n}
-N 440 -130 440 -110 {lab=dcn}
-N 440 90 440 70 {lab=in_n}
-N 440 150 440 170 {lab=base_n}
-N 700 -280 700 -300 {lab=vcas}
-N 700 -220 700 -200 {lab=cas_n}
-N 700 -120 700 -140 {lab=dcn}
-N 700 -60 700 -40 {lab=vss}
-N 700 90 700 70 {lab=vbias}
-N 700 150 700 170 {lab=base_n}
-N 180 -320 180 -340 {lab=col_n}
-N 180 -260 180 -240 {lab=out_n}
-N 160 370 160 350 {lab=base_n}
-N 160 430 160 450 {lab=vss}
-N 330 370 330 350 {lab=mid_n}
-N 330 430 330 450 {lab=vss}
-N 500 370 500 350 {lab=col_n}
-N 500 430 500 450 {lab=vss}
-N 670 370 670 350 {lab=emit_n}
-N 670 430 670 450 {lab=vss}
-N 840 370 840 350 {lab=out_n}
-N 840 430 840 450 {lab=vss}
-N -330 590 -330 570 {lab=vdd}
-N -330 650 -330 670 {lab=vss}
-N -110 590 -110 570 {lab=vdd}
-N -110 650 -110 670 {lab=vss}
-N 110 590 110 570 {lab=vdd}
-N 110 650 110 670 {lab=vss}
-N 330 590 330 570 {lab=vdd}
-N 330 650 330 670 {lab=vss}
 C {lab_pin.sym} -180 -120 0 1 {name=l1 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} -220 -60 0 0 {name=l2 sig_type=std_logic lab=cas_p}
 C {lab_pin.sym} -110 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
