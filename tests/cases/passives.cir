@@ -1,0 +1,25 @@
+* Lumped passives of the top level: ind_q7 alone, and line_q7 between 50 ohm ends
+.include passives.spice
+
+* inductor driven by a 1 A AC current, so v(ind) is its impedance
+iind 0 ind dc 0 ac 1
+xind ind 0 ind_q7 l=100p
+
+* 1 mm lines, lossless and at Q = 7, each fed from 50 ohm and loaded with 50 ohm
+vlossless src_a 0 dc 0 ac 1
+rsrc_a src_a in_a 50
+xline_a in_a out_a 0 line_q7 len=1000u q=1e9
+rload_a out_a 0 50
+vlossy src_b 0 dc 0 ac 1
+rsrc_b src_b in_b 50
+xline_b in_b out_b 0 line_q7 len=1000u
+rload_b out_b 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 24G 24G
+wrdata passives.txt v(ind) v(in_a) v(out_a) v(out_b)
+.endc
+.end

@@ -72,14 +72,14 @@ The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and the 
 On a fresh machine:
 
 ```
-python3 -m pip install -e '.[test]'
+python3 -m pip install -e '.[test,plot]'
 make typ
 make check
 ```
 
-`make typ` runs the whole LNA at typical and prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz. It writes build/typ/aqunel_tt.s4p. `make check` is the test command: the Python tests, then `signoff run` on every configuration in signoff/. `make backoff` redraws doc/backoff.png and writes build/backoff/backoff.csv (it needs matplotlib). Every make target sets PDK=ihp-sg13g2 itself.
+`make typ` runs the whole LNA at typical and prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz. It writes build/typ/aqunel_tt.s4p. `make check` is the test command: the Python tests, then `signoff run` on every configuration in signoff/. `make backoff` redraws doc/backoff.png and writes build/backoff/backoff.csv; its plot needs matplotlib, the `plot` extra. Every make target sets PDK=ihp-sg13g2 itself.
 
-scikit-rf, numpy and pytest are taken from PyPI under their own names.
+scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 
 ## Layout of the repository
 
