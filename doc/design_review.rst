@@ -4,7 +4,9 @@ Aqunel design review
 The plan was reviewed before any design work by reading and hand calculation, and again later by a
 second reading of the plan and the specification. Each finding below is a concrete failing case. The
 table gives what we did about it and the row, bench or make target that covers it now. Where the
-part is not built yet, the cover is a key of signoff/pending.
+part is not built yet, the cover is a key of signoff/pending. Figures in the fix column come from
+``signoff run signoff/aqunel.toml`` and ``make backoff`` on the schematic, unless they name a
+development run.
 
 First review
 ------------

@@ -1,6 +1,6 @@
 # Aqunel design notes
 
-These are the design failures we met while building the first cut, each with its cause and fix. Figures are from the schematic. Where a figure comes from a development deck rather than a committed bench, the note says so.
+These are the design failures we met while building the first cut, each with its cause and fix. Figures are from the schematic, through `signoff run signoff/aqunel.toml` or `make backoff`. Where a figure comes from a development deck rather than a committed bench, the note says so.
 
 ## Cascode oscillated with a resistive base decoupling
 
