@@ -39,7 +39,7 @@ def chosen_length_um(path=TOP):
 
 def worst_match_db(folder):
     """Worst differential reflection over the band, from a differential EMF of 2 V."""
-    table = read_wrdata(Path(folder) / "match.txt")
+    table = read_wrdata(Path(folder) / "match.txt", scale="frequency")
     reflection = table.vector("v(in_p)", is_complex=True) - table.vector("v(in_n)", is_complex=True) - 1
     return float(20 * np.log10(np.abs(reflection)).max())
 

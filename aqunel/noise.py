@@ -28,9 +28,7 @@ SHOT_NOISE_NOTE = (
 
 def read_noise(path):
     """Frequency and input-referred noise density (V/sqrt(Hz)) from a noise wrdata file."""
-    table = read_wrdata(path)
-    if table.scale_name != "frequency":
-        raise DataError(f"{path}: scale is '{table.scale_name}', expected 'frequency'")
+    table = read_wrdata(path, scale="frequency")
     density = table.vector("inoise_spectrum", is_complex=False)
     if np.any(density < 0):
         raise DataError(f"{path}: negative inoise_spectrum")

@@ -157,9 +157,7 @@ def post_lna_noise(folder, frequency):
 def post_lna_tone(folder, frequency, window):
     lines = Lines()
     path = Path(folder) / "tone.txt"
-    table = read_wrdata(path)
-    if table.scale_name != "time":
-        raise DataError(f"{path}: scale is '{table.scale_name}', expected 'time'")
+    table = read_wrdata(path, scale="time")
     time = table.scale
     columns = {role: table.first_of(names, is_complex=False) for role, names in TONE_COLUMNS.items()}
 
@@ -210,9 +208,7 @@ def _edge_time(folder, edge):
 def post_bias_step(folder, edge, final):
     lines = Lines()
     path = Path(folder) / "step.txt"
-    table = read_wrdata(path)
-    if table.scale_name != "time":
-        raise DataError(f"{path}: scale is '{table.scale_name}', expected 'time'")
+    table = read_wrdata(path, scale="time")
     time = table.scale
     current = table.first_of(STEP_COLUMNS["current"], is_complex=False)
 
@@ -233,9 +229,7 @@ def post_bias_step(folder, edge, final):
 def post_bias_loop(folder):
     lines = Lines()
     path = Path(folder) / "loop.txt"
-    table = read_wrdata(path)
-    if table.scale_name != "frequency":
-        raise DataError(f"{path}: scale is '{table.scale_name}', expected 'frequency'")
+    table = read_wrdata(path, scale="frequency")
     peak, where = closed_loop_peaking(table.scale, table.vector("v(xdut.vbias)", is_complex=True))
     lines.figure("peaking_db", 20 * np.log10(peak))
     lines.figure("peak_hz", where)

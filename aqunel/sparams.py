@@ -71,9 +71,7 @@ def read_ac_setting(folder, setting):
     s = None
     for column, driven in enumerate(PORTS):
         path = ac_path(folder, setting, driven)
-        table = read_wrdata(path)
-        if table.scale_name != "frequency":
-            raise DataError(f"{path}: scale is '{table.scale_name}', expected 'frequency'")
+        table = read_wrdata(path, scale="frequency")
 
         if frequency is None:
             frequency = table.scale

@@ -68,8 +68,11 @@ def _parse_number(text):
         return None
 
 
-def read_wrdata(path):
-    """Read a wrdata file into a :class:`Wrdata`; raise :class:`DataError` on any defect."""
+def read_wrdata(path, scale=None):
+    """Read a wrdata file into a :class:`Wrdata`; raise :class:`DataError` on any defect.
+
+    With ``scale`` given ('time', 'frequency'), a file on another scale is refused too.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -91,6 +94,8 @@ def read_wrdata(path):
 
     # column layout
     scale_name = normalize_name(header[0])
+    if scale is not None and scale_name != scale:
+        raise DataError(f"{path}: scale is '{scale_name}', expected '{scale}'")
     layout = []
     column = 1
     while column < len(header):

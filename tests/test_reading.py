@@ -190,3 +190,14 @@ def test_branch_current_names(tmp_path, wrdata_writer):
     table = read_wrdata(path)
     assert np.array_equal(table.vector("i(vdd)"), [1e-3, 2e-3])
     assert np.array_equal(table.vector("I(VDD)", is_complex=False), [1e-3, 2e-3])
+
+
+@pytest.mark.parametrize("asked, ok", [("time", True), ("frequency", False)])
+def test_scale_is_checked_when_asked(tmp_path, asked, ok):
+    path = tmp_path / "tone.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 2\n")
+    if ok:
+        assert read_wrdata(path, scale=asked).scale_name == "time"
+    else:
+        with pytest.raises(DataError, match="expected 'frequency'"):
+            read_wrdata(path, scale=asked)
