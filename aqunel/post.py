@@ -4,7 +4,7 @@ Usage, from the project root::
 
     python3 -m aqunel.post lna_sp <folder>
     python3 -m aqunel.post lna_noise <folder> [--freq HZ]
-    python3 -m aqunel.post lna_tone <folder> [--freq HZ] [--window SECONDS]
+    python3 -m aqunel.post lna_tone <folder> [--freq HZ] [--window SECONDS] [--levels DBM,... --segment SECONDS]
     python3 -m aqunel.post bias_step <folder> [--edge SECONDS] [--final START STOP]
     python3 -m aqunel.post bias_loop <folder>
 
@@ -31,6 +31,13 @@ lna_tone
     Averages and the gain use the last ``--window`` seconds (1 ns by default).
     stage1_ma and stage2_ma are the first sample, the operating point at rest.
 
+    With ``--levels -40,-30,-25 --segment 16n`` the tone steps through those
+    available powers, one segment each, and every figure is read over the last
+    window of its segment. The first level gives gain_db, power and headroom;
+    each later level gives its gain, its stage currents and its gain drop
+    against the first (``drop_30_db`` for -30 dBm). The source amplitude of
+    each window must match its level within 0.1 dB.
+
 bias_step
     ``step.txt``: scale ``time``, ``vdd_current``, positive
     supply current, and ``v(xdut.vbias)``, the bias line ahead of the base feeds. The edge time comes from ``--edge`` or else from
@@ -38,8 +45,10 @@ bias_step
     defaults to the last 10 ns of the record.
 
 bias_loop
-    ``loop.txt``: scale ``frequency``, complex ``v(xdut.vbias)`` for an AC
-    current of 1 A into the iref pin. See :mod:`aqunel.loop`.
+    ``loop.txt``: scale ``frequency``, complex ``v(xdut.vbias)`` and
+    ``v(xdut.vbias2)`` for an AC current of 1 A into the iref pin. vbias2 is the
+    stage-2 line, whose leg copies the reference through vbias, so its response
+    holds both loops. See :mod:`aqunel.loop`.
 
 Any failure prints a message on stderr and exits with status 1.
 """
@@ -71,6 +80,8 @@ TONE_COLUMNS = {
     "stage2": ("i_stage2",),
 }
 STEP_COLUMNS = {"current": ("vdd_current",), "vbias": ("v(xdut.vbias)",)}
+LOOP_LINES = {"leg1": "v(xdut.vbias)", "leg2": "v(xdut.vbias2)"}
+LEVEL_TOLERANCE_DB = 0.1
 
 TONE_WINDOW = 1e-9
 STEP_FINAL_WINDOW = 10e-9
@@ -87,6 +98,16 @@ def spice_number(text):
     if match.group(2):
         value *= _SUFFIXES[match.group(2)]
     return value
+
+
+def dbm_list(text):
+    try:
+        levels = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of dBm: '{text}'") from None
+    if len(levels) < 2:
+        raise argparse.ArgumentTypeError("give at least two levels")
+    return levels
 
 
 class Lines(list):
@@ -154,21 +175,40 @@ def post_lna_noise(folder, frequency):
 
 
 # tone
-def post_lna_tone(folder, frequency, window):
+def level_name(level_dbm):
+    return f"{abs(level_dbm):g}".replace(".", "p")
+
+
+def available_power_dbm(source_amplitude, resistance=100.0):
+    """Power available from a differential EMF of peak ``source_amplitude`` behind ``resistance``."""
+    return 10 * np.log10(abs(source_amplitude) ** 2 / (8 * resistance) / 1e-3)
+
+
+def post_lna_tone(folder, frequency, window, levels=None, segment=None):
     lines = Lines()
     path = Path(folder) / "tone.txt"
     table = read_wrdata(path, scale="time")
     time = table.scale
     columns = {role: table.first_of(names, is_complex=False) for role, names in TONE_COLUMNS.items()}
 
-    stop = time[-1]
-    start = stop - window
-    output = tone_phasor(time, columns["out_p"] - columns["out_n"], frequency, (start, stop))
-    source = tone_phasor(time, columns["src_p"] - columns["src_n"], frequency, (start, stop))
+    if levels:
+        if not segment or segment <= window:
+            raise DataError("--levels needs a --segment longer than the window")
+        ends = [segment * (index + 1) for index in range(len(levels))]
+        if ends[-1] > time[-1] * (1 + 1e-9):
+            raise DataError(f"{path}: record ends at {time[-1]:.6g} s, before the last segment at {ends[-1]:.6g} s")
+    else:
+        ends = [time[-1]]
 
-    def mean(wave):
-        return window_mean(time, wave, start, stop)
+    def read(stop):
+        start = stop - window
+        output = tone_phasor(time, columns["out_p"] - columns["out_n"], frequency, (start, stop))
+        source = tone_phasor(time, columns["src_p"] - columns["src_n"], frequency, (start, stop))
+        return output, source, (lambda wave: window_mean(time, wave, start, stop))
 
+    output, source, mean = read(ends[0])
+    if levels:
+        _check_level(path, source, levels[0])
     current = mean(columns["supply_current"])
     if current <= 0:
         raise DataError(
@@ -176,7 +216,8 @@ def post_lna_tone(folder, frequency, window):
             "drawn from the supply, positive"
         )
 
-    lines.figure("gain_db", gain_db(output, source))
+    reference_gain = gain_db(output, source)
+    lines.figure("gain_db", reference_gain)
     lines.figure("power_mw", 1e3 * mean(columns["supply_voltage"] * columns["supply_current"]))
     lines.figure("iref_headroom_v", mean(columns["supply_voltage"] - columns["iref"]))
     # The stage currents are judged at rest, from the operating point the transient starts from.
@@ -188,7 +229,23 @@ def post_lna_tone(folder, frequency, window):
     lines.figure("supply_ma", 1e3 * current)
     lines.figure("vdd_pin_v", mean(columns["supply_voltage"]))
     lines.figure("output_amplitude_v", abs(output))
+
+    for level, stop in zip(levels[1:] if levels else [], ends[1:]):
+        output, source, mean = read(stop)
+        _check_level(path, source, level)
+        name = level_name(level)
+        gain = gain_db(output, source)
+        lines.figure(f"gain_{name}_db", gain)
+        lines.figure(f"drop_{name}_db", reference_gain - gain)
+        lines.figure(f"stage1_{name}_ma", 1e3 * mean(columns["stage1"]))
+        lines.figure(f"stage2_{name}_ma", 1e3 * mean(columns["stage2"]))
     return lines
+
+
+def _check_level(path, source, level):
+    power = available_power_dbm(source)
+    if abs(power - level) > LEVEL_TOLERANCE_DB:
+        raise DataError(f"{path}: the source gives {power:.2f} dBm where the schedule says {level:g} dBm")
 
 
 # bias step
@@ -230,10 +287,14 @@ def post_bias_loop(folder):
     lines = Lines()
     path = Path(folder) / "loop.txt"
     table = read_wrdata(path, scale="frequency")
-    peak, where = closed_loop_peaking(table.scale, table.vector("v(xdut.vbias)", is_complex=True))
-    lines.figure("peaking_db", 20 * np.log10(peak))
-    lines.figure("peak_hz", where)
-    lines.figure("pm_bound_deg", phase_margin_bound_deg(peak))
+    bounds = {}
+    for leg, column in LOOP_LINES.items():
+        peak, where = closed_loop_peaking(table.scale, table.vector(column, is_complex=True))
+        bounds[leg] = phase_margin_bound_deg(peak)
+        lines.figure(f"peaking_{leg}_db", 20 * np.log10(peak))
+        lines.figure(f"peak_{leg}_hz", where)
+        lines.figure(f"pm_bound_{leg}_deg", bounds[leg])
+    lines.figure("pm_bound_deg", min(bounds.values()))
     return lines
 
 
@@ -252,6 +313,8 @@ def parse_args(argv):
     tone.add_argument("folder")
     tone.add_argument("--freq", type=spice_number, default=figures.CENTER, help="tone frequency, default 24g")
     tone.add_argument("--window", type=spice_number, default=TONE_WINDOW, help="averaging window at the end, default 1n")
+    tone.add_argument("--levels", type=dbm_list, help="available powers of the segments, first is the reference")
+    tone.add_argument("--segment", type=spice_number, help="length of each level's segment")
 
     step = benches.add_parser("bias_step", help="supply current overshoot and drift")
     step.add_argument("folder")
@@ -274,7 +337,7 @@ def main(argv=None):
         elif args.bench == "lna_noise":
             lines = post_lna_noise(args.folder, args.freq)
         elif args.bench == "lna_tone":
-            lines = post_lna_tone(args.folder, args.freq, args.window)
+            lines = post_lna_tone(args.folder, args.freq, args.window, args.levels, args.segment)
         elif args.bench == "bias_step":
             lines = post_bias_step(args.folder, args.edge, args.final)
         else:

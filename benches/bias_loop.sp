@@ -24,6 +24,6 @@ xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1k 10G
-wrdata loop.txt v(xdut.vbias)
+wrdata loop.txt v(xdut.vbias) v(xdut.vbias2)
 .endc
 .end

@@ -1,11 +1,13 @@
-Aqunel lna_tone: a 24 GHz tone at -40 dBm through the whole LNA
+Aqunel lna_tone: a 24 GHz tone at -40, -30 and -25 dBm through the whole LNA
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
 
-* -40 dBm available from 100 ohm differential is 8.94 mV of EMF, split over the two sides
-.param tone_dbm=-40
-.param emf={sqrt(8*100*10**((tone_dbm-30)/10))/2}
+* EMF per side for a power available from 100 ohm differential
+.param seg=16n ramp=0.2n
+.param emf40={sqrt(8*100*10**((-40-30)/10))/2}
+.param emf30={sqrt(8*100*10**((-30-30)/10))/2}
+.param emf25={sqrt(8*100*10**((-25-30)/10))/2}
 
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.5
@@ -18,9 +20,12 @@ rstep2 step2_drive step2_n 1k
 vstep3 step3_drive 0 {vdd}
 rstep3 step3_drive step3_n 1k
 
-vsrc_p src_p 0 dc 0 sin(0 {emf} 24G)
+* one level per 16 ns segment, so each is read after 15 ns of settled bias.
+* pwl() extrapolates its last slope, so the envelope ends on a flat point.
+benv envelope 0 v = pwl(time, 0, {emf40}, {seg}, {emf40}, {seg+ramp}, {emf30}, {2*seg}, {emf30}, {2*seg+ramp}, {emf25}, {3*seg}, {emf25})
+bsrc_p src_p 0 v = v(envelope) * sin(2*pi*24e9*time)
 rsrc_p src_p in_p 50
-vsrc_n src_n 0 dc 0 sin(0 {-emf} 24G)
+bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*24e9*time)
 rsrc_n src_n in_n 50
 rload_p out_p 0 50
 rload_n out_n 0 50
@@ -30,7 +35,7 @@ xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
 .options method=gear
 .control
 save v(out_p) v(out_n) v(src_p) v(src_n) v(vdd) v(iref) vdd#branch l.xdut.xll1p.l1#branch l.xdut.xll1n.l1#branch l.xdut.xll2p.l1#branch l.xdut.xll2n.l1#branch
-tran 0.5p 3n
+tran 0.5p 48n
 let vdd_current = -vdd#branch
 let i_stage1 = l.xdut.xll1p.l1#branch + l.xdut.xll1n.l1#branch
 let i_stage2 = l.xdut.xll2p.l1#branch + l.xdut.xll2n.l1#branch

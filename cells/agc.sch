@@ -14,7 +14,6 @@ kit default formula for the finger count. Recompute them
 whenever w or ng changes.} 700 -330 0 0 0.3 0.3 {}
 T {gate feed 10.4 k
 High enough that each gate floats at RF.} -1120 260 0 0 0.3 0.3 {}
-T {estimated wire loads} 1400 -150 0 0 0.3 0.3 {}
 N -440 -200 -440 -180 {lab=step1_n}
 N -440 -120 -440 -100 {lab=g1}
 N -440 -40 -440 -20 {lab=step2_n}
@@ -39,10 +38,6 @@ N 940 0 1010 0 {lab=vdd}
 N 1220 30 1220 60 {lab=col_n}
 N 1220 -60 1220 -30 {lab=col_p}
 N 1150 0 1220 0 {lab=vdd}
-N 1440 -50 1440 -30 {lab=col_p}
-N 1440 30 1440 50 {lab=vss}
-N 1610 -50 1610 -30 {lab=col_n}
-N 1610 30 1610 50 {lab=vss}
 C {iopin.sym} -1120 -420 0 0 {name=p1 lab=col_p}
 C {iopin.sym} -1120 -390 0 0 {name=p2 lab=col_n}
 C {iopin.sym} -1120 -360 0 0 {name=p3 lab=step1_n}
@@ -65,8 +60,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 920 0 0 0 {name=M3P l=0.4u w=45u ng=9 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 1 {name=M3N l=0.4u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=9.3p ad=9.3p ps=53.72u pd=53.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cpara.sym} 1440 0 0 0 {name=WCP model=cparasitic C=6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1610 0 0 0 {name=WCN model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} -440 -200 0 1 {name=l1 sig_type=std_logic lab=step1_n}
 C {lab_pin.sym} -440 -100 0 1 {name=l2 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -440 -40 0 1 {name=l3 sig_type=std_logic lab=step2_n}
@@ -97,7 +90,3 @@ C {lab_pin.sym} 1220 60 0 0 {name=l27 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 1220 -60 0 0 {name=l28 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} 1260 0 0 1 {name=l29 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1150 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 -50 0 0 {name=l31 sig_type=std_logic lab=col_p}
-C {lab_pin.sym} 1440 50 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1610 -50 0 0 {name=l33 sig_type=std_logic lab=col_n}
-C {lab_pin.sym} 1610 50 0 0 {name=l34 sig_type=std_logic lab=vss}

@@ -9,15 +9,16 @@ C {iopin.sym} -1100 -860 0 0 {name=p2 lab=vbias}
 C {iopin.sym} -1100 -820 0 0 {name=p3 lab=vcas}
 C {iopin.sym} -1100 -780 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -1100 -740 0 0 {name=p5 lab=vss}
+C {iopin.sym} -1100 -700 0 0 {name=p6 lab=vbias2}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qref model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bref}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=eref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -500 0 0 0 {name=Rref w=0.5e-6 l=96.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -30 0 0 {name=l5 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} -500 30 0 0 {name=l6 sig_type=std_logic lab=bref}
-C {sg13g2_pr/rppd.sym} -500 -250 0 0 {name=Rzero w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 -250 0 0 {name=Rzero w=0.5e-6 l=464e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -500 -280 0 0 {name=l7 sig_type=std_logic lab=nz}
 C {lab_pin.sym} -500 -220 0 0 {name=l8 sig_type=std_logic lab=bref}
 C {sg13g2_pr/cap_cmim.sym} -500 -450 0 0 {name=Cmiller model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
@@ -26,7 +27,7 @@ C {lab_pin.sym} -500 -420 0 0 {name=l10 sig_type=std_logic lab=nz}
 T {reference and its compensation} -1100 -560 0 0 0.3 0.3 {}
 T {Cmiller 1.35 pF: dominant pole
 of the buffer loop} -1100 -470 0 0 0.25 0.25 {}
-T {Rzero 30k: zero near crossover,
+T {Rzero 240k: zero near crossover,
 lifts the margin at fast_cold} -1100 -270 0 0 0.25 0.25 {}
 T {Rref 49.9k: ten times the 5k
 stage-1 feed, so the Ib*R drops
@@ -97,3 +98,79 @@ T {Qcas: 0.25 mA, same 49.9k feed
 as the reference} 1560 80 0 0 0.25 0.25 {}
 T {Ccas 1.35 pF: vcas
 decoupling} 2360 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 20 90 0 0 {name=Rrefe w=40e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 60 0 0 {name=l101 sig_type=std_logic lab=eref}
+C {lab_pin.sym} 20 120 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {Rrefe 5.4 ohm: 10 x the Le1 DC loss,\nso stage 1 sits at its 2.5 mA per half} 60 120 0 0 0.25 0.25 {}
+T {second reference leg for stage 2} 2800 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 2900 0 0 0 {name=Qcopy model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2920 -30 0 0 {name=l103 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 2880 0 0 0 {name=l104 sig_type=std_logic lab=bcopy}
+C {lab_pin.sym} 2920 30 0 0 {name=l105 sig_type=std_logic lab=ecopy}
+C {lab_pin.sym} 2920 0 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2920 90 0 0 {name=Rcopye w=40e-6 l=0.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 60 0 0 {name=l107 sig_type=std_logic lab=ecopy}
+C {lab_pin.sym} 2920 120 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=Rcopy w=0.5e-6 l=96.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=l109 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2600 30 0 0 {name=l110 sig_type=std_logic lab=bcopy}
+T {Qcopy: a replica of Qref, sinks\nthe 250 uA that leg 2 mirrors} 2800 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -450 0 0 {name=Mpa l=1u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X as=10.2p ad=8.16p ps=63.4u pd=50.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2920 -420 0 0 {name=l111 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 2880 -450 0 0 {name=l112 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 2920 -480 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -450 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -450 0 0 {name=Mpb l=1u w=57.6u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X as=12.2p ad=9.79p ps=75.4u pd=60.32u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3320 -420 0 0 {name=l115 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 3280 -450 0 0 {name=l116 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 3320 -480 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 -450 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {Mpa:Mpb 1:1.2, wide at 1 um so Qcopy keeps\nabout 0.5 V of Vce: stage 2 runs at 0.3 mA per emitter} 2800 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 3700 0 0 0 {name=Qref2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3720 -30 0 0 {name=l119 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 3680 0 0 0 {name=l120 sig_type=std_logic lab=bref2}
+C {lab_pin.sym} 3720 30 0 0 {name=l121 sig_type=std_logic lab=eref2}
+C {lab_pin.sym} 3720 0 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3720 90 0 0 {name=Rref2e w=0.86e-6 l=1.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3720 60 0 0 {name=l123 sig_type=std_logic lab=eref2}
+C {lab_pin.sym} 3720 120 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {Rref2e 388 ohm: 7 x (55 ohm degeneration\n+ Le2 DC loss), same 1 um length} 3760 120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=Rref2 w=0.5e-6 l=96.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 -30 0 0 {name=l125 sig_type=std_logic lab=vbias2}
+C {lab_pin.sym} 3400 30 0 0 {name=l126 sig_type=std_logic lab=bref2}
+C {sg13g2_pr/rppd.sym} 3400 -250 0 0 {name=Rzero2 w=0.5e-6 l=464e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 -280 0 0 {name=l127 sig_type=std_logic lab=nz2}
+C {lab_pin.sym} 3400 -220 0 0 {name=l128 sig_type=std_logic lab=bref2}
+C {sg13g2_pr/cap_cmim.sym} 3400 -450 0 0 {name=Cmiller2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -480 0 0 {name=l129 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 3400 -420 0 0 {name=l130 sig_type=std_logic lab=nz2}
+T {buffer of leg 2, sized as leg 1} 4000 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -450 0 0 {name=Mdiode2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4120 -420 0 0 {name=l131 sig_type=std_logic lab=pgate2}
+C {lab_pin.sym} 4080 -450 0 0 {name=l132 sig_type=std_logic lab=pgate2}
+C {lab_pin.sym} 4120 -480 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4120 -450 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -450 0 0 {name=Mout2 l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4620 -420 0 0 {name=l135 sig_type=std_logic lab=vbias2}
+C {lab_pin.sym} 4580 -450 0 0 {name=l136 sig_type=std_logic lab=pgate2}
+C {lab_pin.sym} 4620 -480 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 -450 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 0 0 0 {name=Mbuf2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 4120 -30 0 0 {name=l139 sig_type=std_logic lab=pgate2}
+C {lab_pin.sym} 4080 0 0 0 {name=l140 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 4120 30 0 0 {name=l141 sig_type=std_logic lab=nsrc2}
+C {lab_pin.sym} 4120 0 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4120 200 0 0 {name=Rdeg2 w=0.5e-6 l=58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4120 170 0 0 {name=l143 sig_type=std_logic lab=nsrc2}
+C {lab_pin.sym} 4120 230 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 4600 0 0 0 {name=Rpull2 w=0.5e-6 l=194.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -30 0 0 {name=l145 sig_type=std_logic lab=vbias2}
+C {lab_pin.sym} 4600 30 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 5000 0 0 0 {name=Cbias2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 -30 0 0 {name=l147 sig_type=std_logic lab=vbias2}
+C {lab_pin.sym} 5000 30 0 0 {name=l148 sig_type=std_logic lab=vss}

@@ -17,7 +17,6 @@ which has one tenth of the emitters.} -1400 290 0 0 0.3 0.3 {}
 T {Q1 input pair, Nx=10 at 2.5 mA
 0.25 mA per emitter
 Q2 cascode, sized as Q1} -150 210 0 0 0.3 0.3 {}
-T {estimated wire loads} -1400 390 0 0 0.3 0.3 {}
 T {vdd decoupling, 4 x 1.35 pF
 The common mode needs a stiff vdd to keep K > 1.} -350 720 0 0 0.3 0.3 {}
 N -180 -120 -180 -90 {lab=col_p}
@@ -35,14 +34,6 @@ N -700 -140 -700 -120 {lab=dcp}
 N -700 -60 -700 -40 {lab=vss}
 N -700 70 -700 90 {lab=vbias}
 N -700 150 -700 170 {lab=base_p}
-N -160 350 -160 370 {lab=base_p}
-N -160 430 -160 450 {lab=vss}
-N -330 350 -330 370 {lab=mid_p}
-N -330 430 -330 450 {lab=vss}
-N -500 350 -500 370 {lab=col_p}
-N -500 430 -500 450 {lab=vss}
-N -670 350 -670 370 {lab=emit_p}
-N -670 430 -670 450 {lab=vss}
 N 180 -120 180 -90 {lab=col_n}
 N 110 -60 180 -60 {lab=vss}
 N 180 130 180 160 {lab=emit_n}
@@ -58,14 +49,6 @@ N 700 -140 700 -120 {lab=dcn}
 N 700 -60 700 -40 {lab=vss}
 N 700 70 700 90 {lab=vbias}
 N 700 150 700 170 {lab=base_n}
-N 160 350 160 370 {lab=base_n}
-N 160 430 160 450 {lab=vss}
-N 330 350 330 370 {lab=mid_n}
-N 330 430 330 450 {lab=vss}
-N 500 350 500 370 {lab=col_n}
-N 500 430 500 450 {lab=vss}
-N 670 350 670 370 {lab=emit_n}
-N 670 430 670 450 {lab=vss}
 N -330 570 -330 590 {lab=vdd}
 N -330 650 -330 670 {lab=vss}
 N -110 570 -110 590 {lab=vdd}
@@ -91,10 +74,6 @@ C {sg13g2_pr/cap_cmim.sym} -440 120 0 0 {name=CBP model=cap_cmim w=26e-6 l=26e-6
 C {sg13g2_pr/rppd.sym} -700 -250 0 1 {name=RCP w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -90 0 1 {name=RDP w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 120 0 1 {name=RFP w=0.5e-6 l=9.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} -160 400 0 0 {name=WBP model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -330 400 0 0 {name=WMP model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -500 400 0 0 {name=WCP model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -670 400 0 0 {name=WEP model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 200 -60 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/cap_cmim.sym} 440 -160 0 1 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -102,10 +81,6 @@ C {sg13g2_pr/cap_cmim.sym} 440 120 0 1 {name=CBN model=cap_cmim w=26e-6 l=26e-6 
 C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RCN w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RDN w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RFN w=0.5e-6 l=9.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 160 400 0 1 {name=WBN model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 330 400 0 1 {name=WMN model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 1 {name=WCN model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 670 400 0 1 {name=WEN model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -330 620 0 0 {name=CD1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -110 620 0 0 {name=CD2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 110 620 0 0 {name=CD3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
@@ -127,14 +102,6 @@ C {lab_pin.sym} -700 -140 0 1 {name=l14 sig_type=std_logic lab=dcp}
 C {lab_pin.sym} -700 -40 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -700 70 0 1 {name=l16 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} -700 170 0 1 {name=l17 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} -160 350 0 0 {name=l18 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} -160 450 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -330 350 0 0 {name=l20 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} -330 450 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -500 350 0 0 {name=l22 sig_type=std_logic lab=col_p}
-C {lab_pin.sym} -500 450 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -670 350 0 0 {name=l24 sig_type=std_logic lab=emit_p}
-C {lab_pin.sym} -670 450 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -120 0 0 {name=l26 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 220 -60 0 1 {name=l27 sig_type=std_logic lab=cas_n}
 C {lab_pin.sym} 110 -60 0 0 {name=l28 sig_type=std_logic lab=vss}
@@ -152,14 +119,6 @@ C {lab_pin.sym} 700 -140 0 0 {name=l39 sig_type=std_logic lab=dcn}
 C {lab_pin.sym} 700 -40 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 70 0 0 {name=l41 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 700 170 0 0 {name=l42 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 160 350 0 1 {name=l43 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 160 450 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 330 350 0 1 {name=l45 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 330 450 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 350 0 1 {name=l47 sig_type=std_logic lab=col_n}
-C {lab_pin.sym} 500 450 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 670 350 0 1 {name=l49 sig_type=std_logic lab=emit_n}
-C {lab_pin.sym} 670 450 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -330 570 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -330 670 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -110 570 0 0 {name=l53 sig_type=std_logic lab=vdd}

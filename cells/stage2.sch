@@ -6,17 +6,20 @@ S {}
 E {}
 T {cascode base feed and decoupling} -1400 -350 0 0 0.3 0.3 {}
 T {interstage DC block, 0.6 pF} -1400 200 0 0 0.3 0.3 {}
+T {emitter degeneration, 55 ohm
+Sets the gain near 20 dB at typical. Its DC drop is
+matched by the 7x replica on the second bias leg.} -150 300 0 0 0.3 0.3 {}
 T {base feed 7.1 k, scaled to 7 emitters} -1400 260 0 0 0.3 0.3 {}
-T {Q3 input pair, Nx=7 at 1.75 mA
+T {Q3 input pair, Nx=7 at 2.1 mA
+0.3 mA per emitter, set by its own bias leg
 Q4 cascode} -150 210 0 0 0.3 0.3 {}
 T {output series C, 97 fF
 With Lload2 it forms the L-match that raises
 50 ohm to about 150 ohm at the collector.} -330 -450 0 0 0.3 0.3 {}
-T {estimated wire loads} -1400 390 0 0 0.3 0.3 {}
 T {vdd decoupling, 4 x 1.35 pF} -350 720 0 0 0.3 0.3 {}
 N -180 -120 -180 -90 {lab=col_p}
 N -180 -60 -110 -60 {lab=vss}
-N -180 130 -180 160 {lab=emit_p}
+N -180 130 -180 160 {lab=ee_p}
 N -180 100 -110 100 {lab=vss}
 N -180 -30 -180 70 {lab=mid_p}
 N -440 -210 -440 -190 {lab=cas_p}
@@ -31,19 +34,9 @@ N -700 70 -700 90 {lab=vbias}
 N -700 150 -700 170 {lab=base_p}
 N -180 -340 -180 -320 {lab=col_p}
 N -180 -260 -180 -240 {lab=out_p}
-N -160 350 -160 370 {lab=base_p}
-N -160 430 -160 450 {lab=vss}
-N -330 350 -330 370 {lab=mid_p}
-N -330 430 -330 450 {lab=vss}
-N -500 350 -500 370 {lab=col_p}
-N -500 430 -500 450 {lab=vss}
-N -670 350 -670 370 {lab=emit_p}
-N -670 430 -670 450 {lab=vss}
-N -840 350 -840 370 {lab=out_p}
-N -840 430 -840 450 {lab=vss}
 N 180 -120 180 -90 {lab=col_n}
 N 110 -60 180 -60 {lab=vss}
-N 180 130 180 160 {lab=emit_n}
+N 180 130 180 160 {lab=ee_n}
 N 110 100 180 100 {lab=vss}
 N 180 -30 180 70 {lab=mid_n}
 N 440 -210 440 -190 {lab=cas_n}
@@ -58,16 +51,6 @@ N 700 70 700 90 {lab=vbias}
 N 700 150 700 170 {lab=base_n}
 N 180 -340 180 -320 {lab=col_n}
 N 180 -260 180 -240 {lab=out_n}
-N 160 350 160 370 {lab=base_n}
-N 160 430 160 450 {lab=vss}
-N 330 350 330 370 {lab=mid_n}
-N 330 430 330 450 {lab=vss}
-N 500 350 500 370 {lab=col_n}
-N 500 430 500 450 {lab=vss}
-N 670 350 670 370 {lab=emit_n}
-N 670 430 670 450 {lab=vss}
-N 840 350 840 370 {lab=out_n}
-N 840 430 840 450 {lab=vss}
 N -330 570 -330 590 {lab=vdd}
 N -330 650 -330 670 {lab=vss}
 N -110 570 -110 590 {lab=vdd}
@@ -96,11 +79,6 @@ C {sg13g2_pr/rppd.sym} -700 -250 0 1 {name=RCP w=2e-6 l=1e-6 model=rppd body=vss
 C {sg13g2_pr/rppd.sym} -700 -90 0 1 {name=RDP w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 120 0 1 {name=RFP w=0.5e-6 l=13.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -180 -290 0 0 {name=COP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -160 400 0 0 {name=WBP model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -330 400 0 0 {name=WMP model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -500 400 0 0 {name=WCP model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -670 400 0 0 {name=WEP model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -840 400 0 0 {name=WOP model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 200 -60 0 1 {name=Q4N model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 1 {name=Q3N model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/cap_cmim.sym} 440 -160 0 1 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -109,11 +87,6 @@ C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RCN w=2e-6 l=1e-6 model=rppd body=vss 
 C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RDN w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RFN w=0.5e-6 l=13.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 180 -290 0 1 {name=CON model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 160 400 0 1 {name=WBN model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 330 400 0 1 {name=WMN model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 400 0 1 {name=WCN model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 670 400 0 1 {name=WEN model=cparasitic C=4f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 840 400 0 1 {name=WON model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -330 620 0 0 {name=CD1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -110 620 0 0 {name=CD2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 110 620 0 0 {name=CD3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
@@ -122,7 +95,7 @@ C {lab_pin.sym} -180 -120 0 1 {name=l1 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} -220 -60 0 0 {name=l2 sig_type=std_logic lab=cas_p}
 C {lab_pin.sym} -110 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 100 0 0 {name=l4 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} -180 160 0 1 {name=l5 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} -180 160 0 1 {name=l5 sig_type=std_logic lab=ee_p}
 C {lab_pin.sym} -110 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 20 0 1 {name=l7 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -440 -210 0 0 {name=l8 sig_type=std_logic lab=cas_p}
@@ -137,21 +110,11 @@ C {lab_pin.sym} -700 70 0 1 {name=l16 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} -700 170 0 1 {name=l17 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} -180 -340 0 0 {name=l18 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} -180 -240 0 0 {name=l19 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} -160 350 0 0 {name=l20 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} -160 450 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -330 350 0 0 {name=l22 sig_type=std_logic lab=mid_p}
-C {lab_pin.sym} -330 450 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -500 350 0 0 {name=l24 sig_type=std_logic lab=col_p}
-C {lab_pin.sym} -500 450 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -670 350 0 0 {name=l26 sig_type=std_logic lab=emit_p}
-C {lab_pin.sym} -670 450 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -840 350 0 0 {name=l28 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} -840 450 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -120 0 0 {name=l30 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 220 -60 0 1 {name=l31 sig_type=std_logic lab=cas_n}
 C {lab_pin.sym} 110 -60 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 100 0 1 {name=l33 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 180 160 0 0 {name=l34 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 180 160 0 0 {name=l34 sig_type=std_logic lab=ee_n}
 C {lab_pin.sym} 110 100 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 20 0 0 {name=l36 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 440 -210 0 1 {name=l37 sig_type=std_logic lab=cas_n}
@@ -166,16 +129,6 @@ C {lab_pin.sym} 700 70 0 0 {name=l45 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 700 170 0 0 {name=l46 sig_type=std_logic lab=base_n}
 C {lab_pin.sym} 180 -340 0 1 {name=l47 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 180 -240 0 1 {name=l48 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 160 350 0 1 {name=l49 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 160 450 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 330 350 0 1 {name=l51 sig_type=std_logic lab=mid_n}
-C {lab_pin.sym} 330 450 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 350 0 1 {name=l53 sig_type=std_logic lab=col_n}
-C {lab_pin.sym} 500 450 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 670 350 0 1 {name=l55 sig_type=std_logic lab=emit_n}
-C {lab_pin.sym} 670 450 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 840 350 0 1 {name=l57 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 840 450 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -330 570 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -330 670 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -110 570 0 0 {name=l61 sig_type=std_logic lab=vdd}
@@ -184,3 +137,7 @@ C {lab_pin.sym} 110 570 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 110 670 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 570 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 670 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -180 190 0 0 {name=REP w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -180 220 0 1 {name=l67 sig_type=std_logic lab=emit_p}
+C {sg13g2_pr/rppd.sym} 180 190 0 1 {name=REN w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 220 0 0 {name=l68 sig_type=std_logic lab=emit_n}

@@ -225,3 +225,86 @@ def test_bias_loop_missing_file(capsys, tmp_path):
     assert status == 1
     assert "loop.txt" in err
     assert out == ""
+
+
+def _tone_levels(levels, gains_db, segment=4e-9, frequency=24e9):
+    """Stepped tone: EMF per level from its available power, output scaled to each gain."""
+    time = np.arange(0, segment * len(levels), 0.5e-12)
+    index = np.minimum((time // segment).astype(int), len(levels) - 1)
+    emf = np.sqrt(8 * 100 * 10 ** ((np.asarray(levels, dtype=float) - 30) / 10)) / 2
+    gain = 10 ** (np.asarray(gains_db) / 20)
+    tone = np.sin(2 * np.pi * frequency * time)
+    source = emf[index] * tone
+    output = gain[index] * emf[index] * tone
+    stage2 = 4.2e-3 + 0.1e-3 * index
+    return time, [
+        ("v(out_p)", output / 2), ("v(out_n)", -output / 2),
+        ("v(src_p)", source), ("v(src_n)", -source),
+        ("vdd_current", np.full_like(time, 10e-3)), ("v(vdd)", np.full_like(time, 1.8)),
+        ("v(iref)", np.full_like(time, 0.9)), ("i_stage1", np.full_like(time, 5e-3)), ("i_stage2", stage2),
+    ]
+
+
+@pytest.mark.parametrize("gains", [(20.0, 19.5, 18.0), (20.0, 18.0, 19.5)])
+def test_lna_tone_levels_give_each_drop(capsys, tmp_path, wrdata_writer, gains):
+    time, columns = _tone_levels((-40, -30, -25), gains)
+    wrdata_writer(tmp_path / "tone.txt", "time", time, columns)
+    status, out, err = run_post(capsys, "lna_tone", tmp_path, "--levels=-40,-30,-25", "--segment", "4n")
+    assert status == 0, err
+    values = figures_of(out)
+    assert values["gain_db"] == pytest.approx(gains[0], abs=0.01)
+    assert values["drop_30_db"] == pytest.approx(gains[0] - gains[1], abs=0.01)
+    assert values["drop_25_db"] == pytest.approx(gains[0] - gains[2], abs=0.01)
+    assert values["stage2_30_ma"] == pytest.approx(4.3, rel=1e-3)
+    assert values["stage2_25_ma"] == pytest.approx(4.4, rel=1e-3)
+
+
+def test_lna_tone_levels_refuse_a_wrong_schedule(capsys, tmp_path, wrdata_writer):
+    time, columns = _tone_levels((-40, -30, -25), (20.0, 20.0, 20.0))
+    wrdata_writer(tmp_path / "tone.txt", "time", time, columns)
+    status, out, err = run_post(capsys, "lna_tone", tmp_path, "--levels=-40,-25,-30", "--segment", "4n")
+    assert status == 1
+    assert "schedule" in err
+    assert out == ""
+
+
+def test_lna_tone_levels_refuse_a_short_record(capsys, tmp_path, wrdata_writer):
+    time, columns = _tone_levels((-40, -30), (20.0, 20.0))
+    wrdata_writer(tmp_path / "tone.txt", "time", time, columns)
+    status, out, err = run_post(capsys, "lna_tone", tmp_path, "--levels=-40,-30,-25", "--segment", "4n")
+    assert status == 1
+    assert "before the last segment" in err
+
+
+def _loop_response(frequency, peak_db, where):
+    """A second-order closed loop whose peak is peak_db at about ``where``."""
+    from test_loop import two_pole_closed_loop
+
+    margins = np.linspace(20, 89, 400)
+    peaks = [20 * np.log10(np.abs(two_pole_closed_loop(frequency, where, m)).max()) for m in margins]
+    margin = np.interp(peak_db, peaks[::-1], margins[::-1])
+    return two_pole_closed_loop(frequency, where, margin)
+
+
+@pytest.mark.parametrize("peaks", [(0.5, 3.0), (3.0, 0.5)])
+def test_bias_loop_takes_the_weaker_leg(capsys, tmp_path, wrdata_writer, peaks):
+    frequency = np.logspace(3, 10, 600)
+    columns = [("v(xdut.vbias)", 2.0 * _loop_response(frequency, peaks[0], 1e6)),
+               ("v(xdut.vbias2)", 5.0 * _loop_response(frequency, peaks[1], 2e6))]
+    wrdata_writer(tmp_path / "loop.txt", "frequency", frequency, columns)
+    status, out, err = run_post(capsys, "bias_loop", tmp_path)
+    assert status == 0, err
+    values = figures_of(out)
+    assert values["peaking_leg1_db"] == pytest.approx(peaks[0], abs=0.05)
+    assert values["peaking_leg2_db"] == pytest.approx(peaks[1], abs=0.05)
+    weaker = min(values["pm_bound_leg1_deg"], values["pm_bound_leg2_deg"])
+    assert values["pm_bound_deg"] == weaker
+    assert weaker == pytest.approx(2 * np.degrees(np.arcsin(1 / (2 * 10 ** (3.0 / 20)))), abs=0.3)
+
+
+def test_bias_loop_needs_both_lines(capsys, tmp_path, wrdata_writer):
+    frequency = np.logspace(3, 10, 600)
+    wrdata_writer(tmp_path / "loop.txt", "frequency", frequency, [("v(xdut.vbias)", _loop_response(frequency, 0.5, 1e6))])
+    status, out, err = run_post(capsys, "bias_loop", tmp_path)
+    assert status == 1
+    assert "v(xdut.vbias2)" in err
