@@ -7,6 +7,7 @@ Usage, from the project root::
     python3 -m aqunel.post lna_tone <folder> [--freq HZ] [--window SECONDS] [--levels DBM,... --segment SECONDS]
     python3 -m aqunel.post bias_step <folder> [--edge SECONDS] [--final START STOP]
     python3 -m aqunel.post bias_loop <folder>
+    python3 -m aqunel.post power_up <folder>
 
 Numbers take SPICE suffixes (24g, 100n). Files and columns read, by name:
 
@@ -50,6 +51,12 @@ bias_loop
     stage-2 line, whose leg copies the reference through vbias, so its response
     holds both loops. See :mod:`aqunel.loop`.
 
+power_up
+    ``terminals.txt``: scale ``time`` and the voltage of every net that a
+    transistor of :mod:`aqunel.powerup` touches. Prints the worst of each
+    quantity over the devices, the least margin to its limit, and writes
+    ``peaks.csv`` with every device's figures.
+
 Any failure prints a message on stderr and exits with status 1.
 """
 
@@ -62,6 +69,7 @@ import numpy as np
 
 from . import figures
 from .loop import closed_loop_peaking, phase_margin_bound_deg
+from .powerup import peak_voltages
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import load_settings, value_at
 from .step import step_figures
@@ -298,6 +306,24 @@ def post_bias_loop(folder):
     return lines
 
 
+def post_power_up(folder):
+    lines = Lines()
+    rows = peak_voltages(Path(folder) / "terminals.txt")
+    with open(Path(folder) / "peaks.csv", "w") as stream:
+        stream.write("device,quantity,peak_v,limit_v,time_s\n")
+        for row in rows:
+            stream.write("{},{},{:.4f},{:.2f},{:.4g}\n".format(*row))
+    for quantity in sorted({row[1] for row in rows}):
+        worst = max((row for row in rows if row[1] == quantity), key=lambda row: row[2] - row[3])
+        lines.figure(f"peak_{quantity}_v", worst[2])
+        lines.append(f"peak_{quantity}_v at {worst[0]}, limit {worst[3]:g} V, t = {worst[4] * 1e9:.0f} ns")
+    least = min(rows, key=lambda row: row[3] - row[2])
+    lines.figure("least_margin_v", least[3] - least[2])
+    lines.append(f"least_margin_v at {least[0]} {least[1]}")
+    lines.figure("over_limit_count", sum(row[2] > row[3] for row in rows))
+    return lines
+
+
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python3 -m aqunel.post", description="Print figures of one bench.")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -323,6 +349,9 @@ def parse_args(argv):
         "--final", type=spice_number, nargs=2, metavar=("START", "STOP"), help="final window; default the last 10n"
     )
 
+    power = benches.add_parser("power_up", help="worst terminal voltages of every transistor")
+    power.add_argument("folder")
+
     loop = benches.add_parser("bias_loop", help="closed-loop peaking of the bias loop and its phase-margin bound")
     loop.add_argument("folder")
 
@@ -340,6 +369,8 @@ def main(argv=None):
             lines = post_lna_tone(args.folder, args.freq, args.window, args.levels, args.segment)
         elif args.bench == "bias_step":
             lines = post_bias_step(args.folder, args.edge, args.final)
+        elif args.bench == "power_up":
+            lines = post_power_up(args.folder)
         else:
             lines = post_bias_loop(args.folder)
     except (ValueError, OSError) as error:

@@ -76,9 +76,12 @@ the second pole toward crossover} 1300 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 -450 0 0 {name=Rcas w=2e-6 l=7.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -480 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 -420 0 0 {name=l30 sig_type=std_logic lab=vcas}
-C {sg13g2_pr/rppd.sym} 1900 -250 0 0 {name=Rdrop w=2e-6 l=15.16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -280 0 0 {name=l31 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1900 -220 0 0 {name=l32 sig_type=std_logic lab=ncol}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -250 0 0 {name=Mcas l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1900 -280 0 0 {name=l200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1860 -250 0 0 {name=l201 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1900 -220 0 0 {name=l202 sig_type=std_logic lab=ncol}
+C {lab_pin.sym} 1900 -250 0 0 {name=l203 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1880 0 0 0 {name=Qcas model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1900 -30 0 1 {name=l33 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1860 0 0 0 {name=l34 sig_type=std_logic lab=bcas}
@@ -92,8 +95,9 @@ C {lab_pin.sym} 2400 -480 0 0 {name=l39 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2400 -420 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {vcas = vdd - 0.27 V, tracks the supply} 1600 -700 0 0 0.3 0.3 {}
 T {Rcas 1.03k: Q2/Q4 Vce 1.16 V and Q1/Q3 0.53 V at slow_cold} 1600 -600 0 0 0.25 0.25 {}
-T {Rdrop 2k: mirror Vce near 1 V,
-under 1.6 V at 1.89 V} 1600 -160 0 0 0.25 0.25 {}
+T {Mcas 40u/0.5u: holds the Qcas collector one Vgs
+under vcas, so Qcas stays under the 1.6 V
+vce_max with the reference absent} 1600 -160 0 0 0.25 0.25 {}
 T {Qcas: 0.25 mA, same 49.9k feed
 as the reference} 1560 80 0 0 0.25 0.25 {}
 T {Ccas 1.35 pF: vcas
@@ -104,7 +108,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {Rrefe 5.4 ohm: 10 x the Le1 DC loss,\nso stage 1 sits at its 2.5 mA per half} 60 120 0 0 0.25 0.25 {}
 T {second reference leg for stage 2} 2800 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 2900 0 0 0 {name=Qcopy model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2920 -30 0 0 {name=l103 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 2920 -30 0 0 {name=l103 sig_type=std_logic lab=ccopy}
 C {lab_pin.sym} 2880 0 0 0 {name=l104 sig_type=std_logic lab=bcopy}
 C {lab_pin.sym} 2920 30 0 0 {name=l105 sig_type=std_logic lab=ecopy}
 C {lab_pin.sym} 2920 0 0 0 {name=l106 sig_type=std_logic lab=vss}
@@ -129,7 +133,7 @@ C {lab_pin.sym} 3320 -480 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3320 -450 0 0 {name=l118 sig_type=std_logic lab=vdd}
 T {Mpa:Mpb 1:1.2, wide at 1 um so Qcopy keeps\nabout 0.5 V of Vce: stage 2 runs at 0.3 mA per emitter} 2800 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 3700 0 0 0 {name=Qref2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 3720 -30 0 0 {name=l119 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 3720 -30 0 0 {name=l119 sig_type=std_logic lab=cref2}
 C {lab_pin.sym} 3680 0 0 0 {name=l120 sig_type=std_logic lab=bref2}
 C {lab_pin.sym} 3720 30 0 0 {name=l121 sig_type=std_logic lab=eref2}
 C {lab_pin.sym} 3720 0 0 0 {name=l122 sig_type=std_logic lab=vss}
@@ -174,3 +178,16 @@ C {lab_pin.sym} 4600 30 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 5000 0 0 0 {name=Cbias2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -30 0 0 {name=l147 sig_type=std_logic lab=vbias2}
 C {lab_pin.sym} 5000 30 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -220 0 0 {name=Mcx l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2900 -250 0 0 {name=l210 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 2860 -220 0 0 {name=l211 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2900 -190 0 0 {name=l212 sig_type=std_logic lab=ccopy}
+C {lab_pin.sym} 2900 -220 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3680 -220 0 0 {name=Mcx2 l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 3700 -250 0 0 {name=l220 sig_type=std_logic lab=iref2}
+C {lab_pin.sym} 3660 -220 0 0 {name=l221 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3700 -190 0 0 {name=l222 sig_type=std_logic lab=cref2}
+C {lab_pin.sym} 3700 -220 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {Mcx, Mcx2: cascodes from vcas that keep Qcopy and Qref2\nunder 1.6 V of Vce while the reference is absent or late} 2800 -130 0 0 0.25 0.25 {}
