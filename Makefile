@@ -9,7 +9,7 @@ CELLS := stage1 stage2 agc bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist typ backoff check test signoff clean
+.PHONY: all netlist typ backoff corners check test signoff clean
 
 all: netlist
 
@@ -30,6 +30,10 @@ backoff: netlist
 	@mkdir -p build/backoff
 	$(PYTHON) -m aqunel.backoff build/backoff
 	cp build/backoff/backoff.png doc/backoff.png
+
+# the models configuration, the crossings and the power-up run, outside CI
+corners: netlist
+	$(PYTHON) -m aqunel.corners build/corners
 
 test:
 	$(PYTHON) -m pytest -q tests
