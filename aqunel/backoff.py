@@ -24,7 +24,7 @@ from .wrdata import read_wrdata
 
 BENCH = runner.ROOT / "benches" / "backoff.sp"
 TOP = runner.ROOT / "spice" / "aqunel.spice"
-LENGTHS_UM = list(range(1000, 2401, 100))
+LENGTHS_UM = list(range(600, 2001, 100))
 LOSSLESS_Q = 1e9
 S11_LIMIT_DB = -8.0
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
