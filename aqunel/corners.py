@@ -79,7 +79,10 @@ def power_up_peaks(folder):
             rows = list(csv.DictReader(stream))
         if not rows:
             raise CornersError(f"{path} is empty")
-        cases[path.parent.name] = rows
+        supply = path.parent / "final_supply_ma.txt"
+        if not supply.is_file():
+            raise CornersError(f"{supply} not found")
+        cases[path.parent.name] = (rows, float(supply.read_text()))
     expected = len(POWER_UP["corners"]) * len(POWER_UP["ref"])
     if len(cases) != expected:
         raise CornersError(f"{folder}: {len(cases)} power-up cases found, {expected} expected")
@@ -116,12 +119,12 @@ def write_table(out, values, cases):
 
     lines += ["", "## Power-up", "",
               "vdd ramps from 0 to 1.89 V in 1 us; the reference arrives 1 us after the ramp (late) or never (absent).",
-              "", "| Case | Least margin (V) | Where | Devices over a limit |", "|---|---|---|---|"]
-    for case, rows in cases.items():
+              "", "| Case | Supply at 4 us (mA) | Least margin (V) | Where | Devices over a limit |", "|---|---|---|---|---|"]
+    for case, (rows, supply) in cases.items():
         margins = [(float(row["limit_v"]) - float(row["peak_v"]), row) for row in rows]
         least, row = min(margins, key=lambda item: item[0])
         over = [f"{r['device']} {r['quantity']} {float(r['peak_v']):.2f} V" for m, r in margins if m < 0]
-        lines.append(f"| {case} | {least:.3f} | {row['device']} {row['quantity']} | {', '.join(over) or 'none'} |")
+        lines.append(f"| {case} | {supply:.2f} | {least:.3f} | {row['device']} {row['quantity']} | {', '.join(over) or 'none'} |")
     (Path(out) / "table.md").write_text("\n".join(lines) + "\n")
     return misses
 

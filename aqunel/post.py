@@ -55,7 +55,8 @@ power_up
     ``terminals.txt``: scale ``time`` and the voltage of every net that a
     transistor of :mod:`aqunel.powerup` touches. Prints the worst of each
     quantity over the devices, the least margin to its limit, and writes
-    ``peaks.csv`` with every device's figures.
+    ``peaks.csv`` with every device's figures. ``vdd_current`` gives the
+    supply current at the end of the record, which shows the start-up.
 
 Any failure prints a message on stderr and exits with status 1.
 """
@@ -321,6 +322,11 @@ def post_power_up(folder):
     lines.figure("least_margin_v", least[3] - least[2])
     lines.append(f"least_margin_v at {least[0]} {least[1]}")
     lines.figure("over_limit_count", sum(row[2] > row[3] for row in rows))
+    # start-up: the supply current at the end of the record
+    table = read_wrdata(Path(folder) / "terminals.txt", scale="time")
+    final = 1e3 * table.first_of(("vdd_current",), is_complex=False)[-1]
+    lines.figure("final_supply_ma", final)
+    (Path(folder) / "final_supply_ma.txt").write_text(f"{final:.6g}\n")
     return lines
 
 

@@ -25,11 +25,13 @@ xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
 
 .options method=gear reltol=1e-4
 .control
+save all vdd#branch
 tran 1n 4u 0 2n uic
+let vdd_current = -vdd#branch
 set wr_singlescale
 set wr_vecnames
 * terminals of every transistor, by the nets of the schematics
-wrdata terminals.txt v(vdd) v(iref) v(step1_n) v(step2_n) v(step3_n)
+wrdata terminals.txt vdd_current v(vdd) v(iref) v(step1_n) v(step2_n) v(step3_n)
 + v(xdut.vbias) v(xdut.vbias2) v(xdut.vcas)
 + v(xdut.col1_p) v(xdut.col1_n) v(xdut.xs1.mid_p) v(xdut.xs1.mid_n) v(xdut.xs1.cas_p) v(xdut.xs1.cas_n)
 + v(xdut.xs1.base_p) v(xdut.xs1.base_n) v(xdut.emit1_p) v(xdut.emit1_n)

@@ -137,10 +137,10 @@ C {lab_pin.sym} 3720 -30 0 0 {name=l119 sig_type=std_logic lab=cref2}
 C {lab_pin.sym} 3680 0 0 0 {name=l120 sig_type=std_logic lab=bref2}
 C {lab_pin.sym} 3720 30 0 0 {name=l121 sig_type=std_logic lab=eref2}
 C {lab_pin.sym} 3720 0 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3720 90 0 0 {name=Rref2e w=0.86e-6 l=1.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3720 90 0 0 {name=Rref2e w=0.857e-6 l=1.37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3720 60 0 0 {name=l123 sig_type=std_logic lab=eref2}
 C {lab_pin.sym} 3720 120 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {Rref2e 388 ohm: 7 x (55 ohm degeneration\n+ Le2 DC loss), same 1 um length} 3760 120 0 0 0.25 0.25 {}
+T {Rref2e 494 ohm: 7 x (70 ohm degeneration\n+ Le2 DC loss), same 1 um length} 3760 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=Rref2 w=0.5e-6 l=96.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -30 0 0 {name=l125 sig_type=std_logic lab=vbias2}
 C {lab_pin.sym} 3400 30 0 0 {name=l126 sig_type=std_logic lab=bref2}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {cascode base feed and decoupling} -1400 -350 0 0 0.3 0.3 {}
 T {interstage DC block, 0.6 pF} -1400 200 0 0 0.3 0.3 {}
-T {emitter degeneration, 55 ohm
+T {emitter degeneration, 70 ohm
 Sets the gain near 20 dB at typical. Its DC drop is
 matched by the 7x replica on the second bias leg.} -150 300 0 0 0.3 0.3 {}
 T {base feed 7.1 k, scaled to 7 emitters} -1400 260 0 0 0.3 0.3 {}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 110 570 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 110 670 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 570 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 670 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} -180 190 0 0 {name=REP w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 190 0 0 {name=REP w=6e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 220 0 1 {name=l67 sig_type=std_logic lab=emit_p}
-C {sg13g2_pr/rppd.sym} 180 190 0 1 {name=REN w=6e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 180 190 0 1 {name=REN w=6e-6 l=1.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 180 220 0 0 {name=l68 sig_type=std_logic lab=emit_n}

@@ -2,13 +2,13 @@
 
 * len1 and q1 move only for the back-off sweep
 .subckt aqunel rfin_p rfin_n rfout_p rfout_n iref step1_n step2_n step3_n vdd vss
-+ len1=1200u q1=7
++ len1=1100u q1=7
 
 * input network: C1 at the pad, then Trans1.
 * Trans1 is a 75 ohm line: for the same rotation it carries less standing-wave current
 * than a 50 ohm one, and its Q = 7 loss costs 0.55 dB less NF at slow_hot.
-xc1p rfin_p vss cap_cmim w=8u l=8u m=1
-xc1n rfin_n vss cap_cmim w=8u l=8u m=1
+xc1p rfin_p vss cap_cmim w=9u l=9u m=1
+xc1n rfin_n vss cap_cmim w=9u l=9u m=1
 xt1p rfin_p in1_p vss line_q7 z0=75 len={len1} q={q1}
 xt1n rfin_n in1_n vss line_q7 z0=75 len={len1} q={q1}
 
@@ -25,8 +25,10 @@ xt2n col1_n in2_n vss line_q7 len=400u
 
 * second stage on its own bias line, output L-match and AGC
 xs2 in2_p in2_n emit2_p emit2_n col2_p col2_n rfout_p rfout_n vbias2 vcas vdd vss stage2
-xle2p emit2_p vss ind_q7 l=25p
-xle2n emit2_n vss ind_q7 l=25p
+* The drawn Q3 emitter reaches its degeneration resistor through 3.7 um of Metal2 (about 0.8 pH),
+* which comes off the lumped Le2.
+xle2p emit2_p vss ind_q7 l=24.2p
+xle2n emit2_n vss ind_q7 l=24.2p
 xll2p vdd col2_p ind_q7 l=300p
 xll2n vdd col2_n ind_q7 l=300p
 xagc col2_p col2_n step1_n step2_n step3_n vdd vss agc

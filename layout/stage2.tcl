@@ -1,0 +1,178 @@
+# Stage 2 core, drawn as the p half left of the axis (um) and mirrored
+
+set axis 73.5
+
+gds readonly true
+gds read [file normalize build/layout/npn13G2_nx7.gds]
+load stage2 -silent
+cellname delete (UNNAMED)
+
+proc mirror {x1 x2} {
+    global axis
+    return [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]]
+}
+
+# TopVia1 is drawn 0.32 inside its box, since Magic's via5 leaves TopMetal1 short of TV1.d
+proc single {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        set inset [expr {$layer eq "via5" ? 0.32 : 0}]
+        box [expr {$x1 + $inset}]um [expr {$y1 + $inset}]um [expr {$x2 - $inset}]um [expr {$y2 - $inset}]um
+        paint $layer
+    }
+}
+
+# both halves
+proc rect {layers x1 y1 x2 y2} {
+    lassign [mirror $x1 $x2] m1 m2
+    single $layers $x1 $y1 $x2 $y2
+    single $layers $m1 $y1 $m2 $y2
+}
+
+# gencell device per half, lower left of its bounding box at x y
+proc device {name generator parameters x y} {
+    global axis
+    foreach side {p n} {
+        box 0 0 0 0
+        magic::gencell $generator $name$side {*}$parameters
+        select cell $name$side
+        if {$side eq "n"} {
+            set width [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
+            set x [expr {2 * $axis - $x - $width}]
+        }
+        move to ${x}um ${y}um
+        select clear
+    }
+}
+
+# npn by its first emitter, symmetric about x + 5.55
+proc npn {name x y} {
+    global axis
+    box 0 0 0 0
+    getcell npn13G2_nx7 child 0 0 parent ${x}um ${y}um
+    identify ${name}p
+    box 0 0 0 0
+    getcell npn13G2_nx7 child 0 0 parent [expr {2 * $axis - $x - 11.1}]um ${y}um
+    identify ${name}n
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+proc pins {name layer x1 y1 x2 y2} {
+    lassign [mirror $x1 $x2] m1 m2
+    pin ${name}_p $layer $x1 $y1 $x2 $y2
+    pin ${name}_n $layer $m1 $y1 $m2 $y2
+}
+
+set m1to5 {m1 m2 m3 m4 m5 via1 via2 via3 via4}
+set m2to6 {m2 m3 m4 m5 m6 via2 via3 via4 via5}
+
+# devices
+set xq 29.05
+set q3y 7.4
+set q4y 14.51
+npn Q3 $xq $q3y
+npn Q4 $xq $q4y
+device RE sg13g2::rppd {w 6 l 1.35 bar 0} [expr {$xq + 1.53}] 0
+device RF sg13g2::rppd {w 0.5 l 13.52 bar 0} 43.8 3.0
+device RC sg13g2::rppd {w 2 l 1 bar 0} 46.6 14.6
+device RD sg13g2::rppd {w 60 l 0.5 bar 0} [expr {$axis - 63.04}] 32.6
+device CB sg13g2::cap_cmim {w 20 l 20} 3.0 -6.5
+device CO sg13g2::cap_cmim {w 8 l 8} 30.0 19.6
+device CC sg13g2::cap_cmim {w 20 l 20} 51.0 2.0
+foreach {name x} {CD1 9.1 CD2 41.3 CD3 74.5 CD4 106.7} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w 30 l 30
+    select cell $name
+    move to ${x}um 37um
+    select clear
+}
+
+# emitter lead to the degeneration resistor
+rect m2 [expr {$xq + 2.62}] 2.855 [expr {$xq + 8.48}] 6.7
+
+# base strap and DC block
+rect m1 [expr {$xq - 0.975}] 5.3 42.4 6.38
+rect m1 25.3 5.3 [expr {$xq - 0.975}] 6.38
+rect $m1to5 24.0 5.2 25.5 6.6
+rect {m1 m2 via1} 41.4 5.3 42.4 6.38
+rect m2 41.4 4.0 42.4 6.38
+rect m2 41.4 4.0 45.3 4.42
+
+# Q3 collector to Q4 emitter
+rect m1 [expr {$xq - 0.925}] 8.42 [expr {$xq + 12.025}] 9.7
+rect {m1 m2 via1} [expr {$xq - 0.8}] 9.1 [expr {$xq + 11.9}] 9.7
+rect m2 [expr {$xq - 0.925}] 9.1 [expr {$xq + 12.025}] 15.28
+
+# cascode base, its decoupling and feed
+rect m1 [expr {$xq - 0.975}] 12.4 42.4 13.49
+rect {m1 m2 via1} 41.4 12.4 42.4 13.49
+rect m2 41.4 12.4 48.7 13.49
+rect $m2to6 46.7 11.9 48.7 13.9
+rect m6 46.7 11.9 52.2 13.9
+rect m2 47.69 13.5 48.7 16.0
+
+# collector up to the output capacitor
+rect m1 [expr {$xq - 0.925}] 15.53 [expr {$xq + 12.025}] 18.0
+rect [concat $m1to5 m6 via5] [expr {$xq - 0.8}] 16.2 [expr {$xq + 11.9}] 18.0
+rect m6 30.8 16.2 38.4 20.6
+
+# RF pins at the outer edge
+rect m6 0 8.2 4.0 11.2
+rect {m6 m7 via6} 0.2 8.5 2.6 10.9
+pins in m7 0 8.2 2.8 11.2
+rect m6 0 22.1 31.0 24.5
+rect {m6 m7 via6} 0.2 22.1 2.6 24.5
+pins col m7 0 22.1 2.8 24.5
+rect m5 0 26.6 30.2 28.8
+rect {m5 m6 m7 via5 via6} 0.2 26.6 2.6 29.0
+pins out m7 0 26.6 2.8 29.0
+
+# bias feeds to the buses on the axis
+rect m2 44.85 18.0 45.35 26.2
+rect {m2 m3 via2} 44.85 25.0 45.35 26.2
+rect m3 44.85 25.0 $axis 26.2
+rect m2 47.69 17.1 48.5 30.7
+rect {m2 m3 via2} 47.69 29.5 48.5 30.7
+rect m3 47.69 29.5 $axis 30.7
+set stack {m3 m4 m5 m6 m7 via3 via4 via5 via6}
+single $stack [expr {$axis - 1.2}] 24.4 [expr {$axis + 1.2}] 26.8
+pin vbias m7 [expr {$axis - 1.2}] 24.4 [expr {$axis + 1.2}] 26.8
+single $stack [expr {$axis - 1.2}] 29.0 [expr {$axis + 1.2}] 31.4
+pin vcas m7 [expr {$axis - 1.2}] 29.0 [expr {$axis + 1.2}] 31.4
+
+# damping resistor, dcp below and vss above
+set rd0 [expr {$axis - 63.04 + 1.09}]
+set rd1 [expr {$axis - 63.04 + 60.95}]
+rect m5 53.0 23.2 59.0 32.3
+rect m2 $rd0 31.3 $rd1 33.99
+rect {m2 m3 m4 m5 via2 via3 via4} $rd0 31.3 71.2 32.3
+rect m2 $rd0 34.61 $rd1 37.4
+rect {m1 m2 via1} $rd0 35.3 $rd1 35.8
+rect {m2 m3 m4 m5 via2 via3 via4} $rd0 36.2 $rd1 37.4
+
+# supply decoupling, vss plane below and vdd straps above
+single m5 40.3 37.0 41.3 68.2
+single m5 72.5 37.0 74.5 68.2
+single m5 105.7 37.0 106.7 68.2
+single m6 39.5 50.0 42.1 55.0
+single m6 71.7 50.0 75.3 55.0
+single m6 104.9 50.0 107.5 55.0
+pin vdd m7 [expr {$axis - 1.2}] 51.3 [expr {$axis + 1.2}] 53.7
+single {m6 m7 via6} [expr {$axis - 1.2}] 51.3 [expr {$axis + 1.2}] 53.7
+single m5 [expr {$axis - 2.0}] 68.2 [expr {$axis + 2.0}] 72.6
+single {m5 m6 m7 via5 via6} [expr {$axis - 1.5}] 69.8 [expr {$axis + 1.5}] 72.6
+pin vss m7 [expr {$axis - 1.5}] 69.8 [expr {$axis + 1.5}] 72.6
+
+# emitter pins on the far end of the degeneration resistors
+pins emit m2 [expr {$xq + 2.62}] 1.025 [expr {$xq + 8.48}] 1.395
+
+gds write build/layout/stage2.gds
+cd build/layout
+writeall force
+quit -noprompt

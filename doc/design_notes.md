@@ -33,3 +33,31 @@ The first version of the sweep put its `.param len1` ahead of the deck's default
 ## AGC off-state capacitance above the plan's limit
 
 The plan asked for under 40 fF per side with the AGC off. The segments that give 11.2 dB of range at slow_hot present 48 fF per side (development run at typical, one side driven). Lload2 was tuned with the AGC in place, so the capacitance is absorbed and the maximum gain is met. Shrinking the segments to meet 40 fF would leave about 10.5 dB at slow_hot, too close to the 10 dB limit.
+
+## Stage-2 degeneration starved the stage on the shared bias line
+
+The gain was cut by 55 Ω of rppd in each Q3 emitter, which takes Sdd21 at typical from 30.1 to about 21 dB (schematic, `signoff sim signoff/aqunel.toml lna_sp`). On the shared vbias line that resistor drops 115 mV which the one-emitter reference does not see, so stage 2 would sit far below its 3.15 mA floor. Stage 2 now has its own reference leg. Qcopy, a replica of the reference on vbias, sinks 250 µA from a PMOS mirror of ratio 1.2, and Qref2 takes those 300 µA with 388 Ω in its emitter, seven times the Q3 emitter resistance plus the Le2 loss. Its own buffer drives vbias2, which only the Q3 base feeds load. Stage 2 runs at 0.3 mA per emitter (4.1 mA for both halves), which keeps the -25 dBm tone within 0.4 to 0.6 dB of the -40 dBm gain at every corner of the schematic.
+
+## The second bias loop peaked by 5.3 dB at fast_cold
+
+A copy of the leg-1 buffer for vbias2 gave 5.3 dB of closed-loop peaking at fast_cold, and bias_step read 23% of overshoot in the vdd current. A development run that injected the AC current straight into the leg-2 collector node gave 4.7 dB, so the peaking was the loop's own and not the cascade through vbias. vbias2 feeds only the two degenerated Q3 bases, which makes it a higher impedance than vbias, and its second pole sits lower. A larger Miller capacitor or a smaller Cbias2 barely helped. Raising the compensation resistor from 30 kΩ to 240 kΩ put the zero under the second pole and took the peaking to 1.2 dB (bound 51.6°). The same change on leg 1, whose line lost the Q3 bases, took it from 0.95 to 0.1 dB. A first attempt with 120 kΩ of buffer degeneration and a 50 kΩ pull-down did flatten the response, but only because the buffer could no longer source the line, which left stage 2 at 1.7 mA at slow_hot. It was dropped.
+
+## A 75 Ω Trans1 wins back the noise of the line
+
+With 25 pH of Le and Q = 7 everywhere, the first cut's NF was set by the 50 Ω Trans1 (32% of the amplifier's own noise at slow_hot) and Q1 (45%). A grid over the line impedance, its length and C1 at slow_hot (`signoff sim ... --at`) showed that a higher impedance line does the same rotation with less standing-wave current. At 75 Ω, 1200 µm and an 8 × 8 µm C1, NF is 3.07 dB at typical and 4.12 dB at slow_hot on the schematic without wire loads, against 3.45 and 4.45 dB before, and the worst S11 is -10.6 dB. 90 Ω gave a further 0.1 dB but would be a narrow top-metal line, so we stayed at 75 Ω. `make backoff` puts the NFmin-matched length at 1400 µm (3.16 dB) and the chosen 1200 µm at 3.07 dB.
+
+## Bias mirror transistors at 1.89 V of Vce without a reference
+
+The power-up run (`make corners`, vdd ramped to 1.89 V in 1 µs) put the vcas mirror transistor at 1.89 V of Vce with the reference absent, and the two new mirror transistors of leg 2 at 1.82 and 1.79 V while the reference was still 1 µs away. With no current their collectors float up to the supply. Each now sits under an sg13_hv NMOS whose gate is vcas, which holds the collector a threshold under vcas and costs nothing in operation. The worst HBT Vce in the power-up run is now 1.50 V (slow_cold, reference late), under the 1.6 V vce_max.
+
+## The sg13_hv model card gives its junctions 1.6 V
+
+The same run puts the drain-to-bulk voltage of five sg13_hv devices between 1.61 and 1.89 V, against a VDB_MAX of 1.6 V on the sg13_hv card. The card carries 3.0 V for VDS, VGS, VGD and VGB but the 1.6 V of the thin-oxide card for VDB and VSB. The vcas diode Mcas has its drain at vcas, which is 1.62 V at a 1.89 V supply even in operation. We have not mended this, because any sg13_hv NMOS drain or PMOS drain near the opposite rail at 1.89 V exceeds that figure. It stays listed in signoff/pending.
+
+## The tone envelope ran away after its last point
+
+The stepped-tone bench drives its sources from a `pwl()` envelope in a B-source. ngspice extrapolates such a table with its last slope, so the last level, which ended on a 0.2 ns ramp, kept rising and the -25 dBm segment read a 1.7 V source. The envelope now ends on a flat point, and the tone post checks the source power of each window against its level within 0.1 dB.
+
+## Dropping the estimated wire loads detuned the loads
+
+The drawn cells lost their estimated wire loads (8 to 10 fF per node) ahead of layout. The schematic Sdd21 at slow_hot fell from 18.4 to 16.5 dB and NF rose by 0.1 dB, because Lload1 and Lload2 were tuned with those loads in place. The extracted netlists put real capacitance back, and the loads are retuned on the extracted core.
