@@ -89,14 +89,21 @@ def power_up_peaks(folder):
     return cases
 
 
+def drawn_cells():
+    """Cells that the models configuration reads from their layouts."""
+    with open(ROOT / MODELS, "rb") as stream:
+        return [cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout")]
+
+
 def write_table(out, values, cases):
     specs = limits()
     corners = MAIN_CORNERS + CROSSING_CORNERS
+    drawn = drawn_cells()
     lines = [
         "# Corners and crossings",
         "",
-        "Schematic or extracted as the models configuration reads each cell. The crossing corners run "
-        + ", ".join(CROSSING_BENCHES) + " only.",
+        f"Extracted from their layouts: {', '.join(drawn) or 'none'}; every other cell is its schematic. "
+        "The crossing corners run " + ", ".join(CROSSING_BENCHES) + " only.",
         "",
         "| Row | Limit | " + " | ".join(corners) + " |",
         "|---|---|" + "---|" * len(corners),
