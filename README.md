@@ -1,8 +1,8 @@
 # Aqunel
 
-Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter degeneration. The input match is deliberately backed off from the device's NFmin match: Trans1, the 50 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps, and an HBT mirror with an MOS base-current buffer biases every RF transistor from a 250 µA reference.
+Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
 
-All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells.
+All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells. The core (stage1, stage2 and agc) is drawn in Magic and extracted, and every row of the specification is judged on the extracted core with the bias cell as its schematic.
 
 ## Block diagram
 
@@ -11,23 +11,26 @@ One half is drawn. The other half is its mirror image, and the AGC sits across t
 ```
              Trans1            stage1             Trans2            stage2
 rfin_p --+---[line]--||--+-- Q1/Q2 --+-----------[line]--||--+-- Q3/Q4 --+--||-- rfout_p
-         C1            base          col1                   base        col2
-         |              |             |                      |           |
-        vss            Le1         Lload1 to vdd            Le2       Lload2 to vdd,
-                        |                                    |         AGC to col2 of
-                       vss                                  vss        the other half
+         C1   75 ohm     base          col1                   base        col2
+         |                |             |                      |           |
+        vss              Le1       Lload1 to vdd         RE (70 ohm)  Lload2 to vdd,
+                          |                                    |         AGC to col2 of
+                         vss                                  Le2        the other half
+                                                               |
+                                                              vss
 
-iref --> bias --> vbias (rppd feeds to the Q1 and Q3 bases), vcas (Q2 and Q4 bases)
+iref --> bias --> vbias (rppd feeds to the Q1 bases), vbias2 (rppd feeds to the Q3 bases),
+                  vcas (Q2 and Q4 bases)
 step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 ```
 
 | Cell | Source | Contents |
 |---|---|---|
 | aqunel | spice/aqunel.spice | C1, Trans1, Le, Lload and Trans2 of each half, and the four leaves |
-| stage1 | cells/stage1.sch | Q1/Q2 (ten emitters, 2.5 mA per half), input DC blocks, 5 kΩ base feeds, damped cascode-base and vdd decoupling |
-| stage2 | cells/stage2.sch | Q3/Q4 (seven emitters, 1.75 mA per half), interstage DC blocks, 7.1 kΩ feeds, output series capacitors |
-| agc | cells/agc.sch | Three hv PMOS segments (30, 40 and 90 µm), each split into two mirrored halves |
-| bias | cells/bias.sch | One-emitter reference with a 49.9 kΩ feed, degenerated NMOS/PMOS buffer, vcas generator |
+| stage1 | cells/stage1.sch, layout/stage1.tcl | Q1/Q2 (ten emitters, 2.5 mA per half), input DC blocks, 5 kΩ base feeds, damped cascode-base and vdd decoupling |
+| stage2 | cells/stage2.sch, layout/stage2.tcl | Q3/Q4 (seven emitters, 2.1 mA per half), 70 Ω emitter degeneration, interstage DC blocks, 7.1 kΩ feeds, output series capacitors |
+| agc | cells/agc.sch, layout/agc.tcl | Three hv PMOS segments (30, 40 and 90 µm), each split into two mirrored halves |
+| bias | cells/bias.sch | One-emitter reference with a 49.9 kΩ feed, degenerated NMOS/PMOS buffer, the stage-2 leg with its own buffer, vcas generator |
 
 ## Pins
 
@@ -37,37 +40,62 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 | rfout_p, rfout_n | output | Differential output into 100 Ω, DC blocked inside |
 | vdd | supply | 1.71 to 1.89 V |
 | vss | ground | |
-| iref | input | 250 µA sourced into the pin, which sits 0.55 V or more below vdd on the schematic at every corner |
+| iref | input | 250 µA sourced into the pin, which sits 0.69 V or more below vdd at every corner |
 | step1_n, step2_n, step3_n | input | AGC steps in thermometer order, active low (0 V switches a segment in) |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aqunel.toml` on the xschem schematics, with their estimated wire loads, at the commit that carries this README. No cell is drawn yet, so none of these figures is from an extracted layout. NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
+Every figure below comes from `signoff run signoff/aqunel.toml` at the commit that carries this README, with stage1, stage2 and agc extracted from their layouts (capacitance only) and the bias cell as its schematic. NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| NF at 24 GHz (dB) | ≤ 5.0 | 3.45 | 4.45 | 3.08 | 2.48 |
-| Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 30.1 | 24.6 | 30.2 | 35.4 |
-| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -12.1 | -11.2 | -11.7 | -10.8 |
-| Sdd12 at 24 GHz (dB) | ≤ -30 | -85.2 | -83.6 | -84.5 | -87.3 |
-| Least K, 1 to 60 GHz, dd and cc | > 1 | 47.7 | 90.0 | 43.3 | 21.8 |
-| Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.974 | 0.967 | 0.975 | 0.976 |
-| AGC range at 24 GHz (dB) | ≥ 10 | 13.9 | 11.2 | 12.5 | 17.2 |
-| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 29.9 | 24.5 | 29.9 | 35.1 |
-| Power (mW) | ≤ 20 at tt | 16.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 0.0 |
-| Bias loop phase margin, lower bound (deg) | ≥ 45 | 60 | 60 | 60 | 59.2 |
-| iref headroom (V) | ≥ 0.3 | 0.91 | 0.55 | 0.72 | 1.11 |
+| NF at 24 GHz (dB) | ≤ 5.0 | 3.20 | 4.25 | 2.88 | 2.24 |
+| Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 20.9 | 18.1 | 21.1 | 23.7 |
+| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -10.8 | -10.5 | -10.1 | -9.7 |
+| Sdd12 at 24 GHz (dB) | ≤ -30 | -70.4 | -66.9 | -69.1 | -73.6 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 18.4 | 31.5 | 19.9 | 10.9 |
+| Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.975 | 0.968 | 0.976 | 0.978 |
+| AGC range at 24 GHz (dB) | ≥ 10 | 14.0 | 11.4 | 12.7 | 17.0 |
+| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 20.9 | 18.2 | 21.1 | 23.7 |
+| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.14 | 0.11 | 0.15 | 0.19 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.69 | 0.48 | 0.94 | 1.12 |
+| Power (mW) | ≤ 20 at tt | 18.4 | | | |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.3 |
+| Bias loop phase margin, lower bound, both lines (deg) | ≥ 45 | 60 | 60 | 60 | 51.3 |
+| iref headroom (V) | ≥ 0.3 | 0.96 | 0.69 | 0.77 | 1.12 |
+| Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.09 |
+| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.12 | 4.09 | 4.06 | 4.16 |
+| Worst Sdd22, maximum gain and every AGC setting (dB) | none | -2.7 | -3.9 | -3.3 | -1.7 |
 
-The stretch row for NF at typical (4.0 dB) is met at 3.45 dB. The untrimmed differential gain imbalance is 0.68 dB (sigma of ten fixed-seed mismatch samples at tt). The Friis model, its agreement row and the IIP3 stretch row are not built yet. What is still open is listed in signoff/pending, which CI prints.
+The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.20 dB. The untrimmed differential gain imbalance is 0.67 dB (sigma of ten fixed-seed mismatch samples at tt), and the HBTs of both stages set almost all of it. The Friis model, its agreement row and the IIP3 stretch row are not built yet. What is still open is listed in signoff/pending, which CI prints.
 
-The back-off sweep (`make backoff`, schematic, every length at all four corners) is plotted below. With C1 at 126 fF, the lossless Trans1 gives its least NF at 1700 µm, and the chosen 1600 µm gives 3.45 dB against 3.50 dB there, with a worst S11 of -10.8 dB over the corners.
+`make corners` runs the same configuration again, then lna_sp, lna_noise and bias_loop on the extracted core at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and a power-up run. Every row holds at the crossings, with NF at most 3.42 dB and S11 at most -9.95 dB there. In the power-up run, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.50 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on six sg13_hv devices reaches up to 1.89 V against the 1.6 V that the sg13_hv card gives for its junctions, which is listed as open.
+
+The back-off sweep (`make backoff`, schematic cells without wire loads, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1400 µm, and the chosen 1100 µm gives 3.33 dB against 3.39 dB there, with a worst S11 of -9.0 dB over the corners. On the extracted core the chosen length reads 3.20 dB.
 
 ![Back-off sweep](doc/backoff.png)
 
+## Layout
+
+Each drawn cell is one Magic Tcl script in layout/, with its two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml) that runs the kit's DRC deck, LVS and one row on the block alone.
+
+| Cell | Size (µm) | Block row, extracted, worst corner |
+|---|---|---|
+| stage1 | 187.2 × 65.7 | gain to the collectors 1.08 dB at slow_hot (≥ 0.75) |
+| stage2 | 147.0 × 79.1 | gain into 100 Ω -1.33 dB at slow_hot (≥ -2.1) |
+| agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
+
+RF ports sit on TopMetal2 at the outer edges. emit_p and emit_n of stage 1 are labelled right over the Q1 emitters, and those of stage 2 at the far ends of its degeneration resistors, whose 0.8 pH lead comes off the lumped Le2.
+
+![stage1](doc/stage1_layout.png)
+
+![stage2](doc/stage2_layout.png)
+
+![agc](doc/agc_layout.png)
+
 ## Running it
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the project's machines and judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the project's machines and judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine:
 
@@ -77,7 +105,7 @@ make typ
 make check
 ```
 
-`make typ` runs the whole LNA at typical and prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz. It writes build/typ/aqunel_tt.s4p. `make check` is the test command: the Python tests, then `signoff run` on every configuration in signoff/. `make backoff` redraws doc/backoff.png and writes build/backoff/backoff.csv; its plot needs matplotlib, the `plot` extra. Every make target sets PDK=ihp-sg13g2 itself.
+`make typ` runs the whole LNA at typical, on the schematic cells, and prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz. It writes build/typ/aqunel_tt.s4p. `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` runs the corners, the crossings and the power-up run and writes build/corners/table.md; it takes a few minutes and is not part of CI. `make backoff` redraws doc/backoff.png and writes build/backoff/backoff.csv; its plot needs matplotlib, the `plot` extra. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 
@@ -86,6 +114,8 @@ scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own name
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves, netlisted into build/netlist/ by `make netlist` |
+| layout/ | Magic Tcl scripts of the drawn cells, the npn13G2 PCell and EXTBlock steps, the picture script |
+| corners/ | Configuration of the crossing corners and the power-up bench, outside CI |
 | spice/ | Top level and lumped passives |
 | benches/ | Plain ngspice decks, run by signoff and by the make targets |
 | aqunel/ | Python package: S-parameters, NF, tone and step figures, the back-off sweep |

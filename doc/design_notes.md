@@ -61,3 +61,23 @@ The stepped-tone bench drives its sources from a `pwl()` envelope in a B-source.
 ## Dropping the estimated wire loads detuned the loads
 
 The drawn cells lost their estimated wire loads (8 to 10 fF per node) ahead of layout. The schematic Sdd21 at slow_hot fell from 18.4 to 16.5 dB and NF rose by 0.1 dB, because Lload1 and Lload2 were tuned with those loads in place. The extracted netlists put real capacitance back, and the loads are retuned on the extracted core.
+
+## The extracted stage 1 lost the input match
+
+With stage 1 extracted, the worst S11 went from -10.6 to -7.5 dB (slow_cold), outside the -8 dB row at every corner. The drawn base node carries about 17 fF per half, 11.7 fF of it the bottom plate of the input DC block to the substrate, which the schematic puts on the base side. A grid over C1 and the Trans1 length on the extracted core moved the match to C1 of 9 µm and 1100 µm, where the worst S11 is -9.7 dB (fast_cold). The price is 0.14 dB of NF at slow_hot (4.25 dB extracted). Turning the DC block over, so that its bottom plate hangs on the line side, would win some of that back and is left for a later revision.
+
+## Extraction raised the gain, and the -25 dBm tone sat on its limit
+
+The drawn collectors pulled Lload1 and Lload2 closer to 24 GHz, and the tone gain at typical rose from 19.0 dB (schematic without wire loads) to 22.0 dB. The -25 dBm tone then lost 0.99 dB against its 1 dB row. The stage-2 degeneration went from 55 to 70 Ω (the rppd grows from 1 to 1.35 µm, the leg-2 replica to 494 Ω), which brings the tone gain to 20.9 dB and the drop to 0.69 dB. The stage-2 block row was set again from the new schematic figure.
+
+## Stage-1 block bench lost its operating point at slow_hot
+
+The block bench of stage 1 includes the bias cell, whose stage-2 leg then drives nothing but Cbias2. After the leg-2 cascodes went in, the operating point at slow_hot failed with and without gmin and source stepping. A nodeset on the leg-2 nodes, next to the one the bench already had for vbias and vcas, brings it back. The whole-LNA benches converge without one at every corner.
+
+## A collector on Metal1 made no layout fault
+
+The first candidate for the planted layout fault was the stage-1 collectors routed on Metal1 over the vss plane. On the block bench the gain at 24 GHz rises with collector capacitance up to about 150 fF per side, because Lload1 resonates above 24 GHz, and in the whole LNA it rose too up to about 40 fF. Such a slip could only raise the figure. The fault that is planted is a Metal4 vss shield under the input DC blocks, which puts about 45 fF on each Q1 base and costs 1.2 dB of block gain.
+
+## AGC off-state capacitance
+
+The extracted agc presents 52.6 fF per side in the differential mode at typical (56.5 fF at slow_hot) and 24 fF in the common mode, against the 40 fF per side of the plan (development bench at 24 GHz, one side driven). The differential figure counts twice the coupling between col_p and col_n through the floating gates. Lload2 absorbs it, and the range row holds at 11.4 dB at slow_hot. Interleaving the drain and source stripes had first put 12.1 fF between col_p and col_n on Metal1. Each stripe now has its contacts and Metal1 only under its own bar, which takes that to 2.4 fF.
