@@ -2,6 +2,7 @@ Aqunel stage2_block: differential gain of stage 2 at 24 GHz between 100 ohm term
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/agc.spice
 
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.5
@@ -9,11 +10,15 @@ iref vdd iref 250u
 rref vdd iref 1meg
 xbias iref vbias vcas vdd 0 vbias2 bias
 
-* Le2 and Lload2 of the top level, without the AGC
-xlep emit_p 0 ind_q7 l=25p
-xlen emit_n 0 ind_q7 l=25p
+* Le2 and Lload2 of the top level, with the AGC schematic switched off across the collectors,
+* so that Lload2 resonates where it does in the LNA
+xlep emit_p 0 ind_q7 l=24.2p
+xlen emit_n 0 ind_q7 l=24.2p
 xllp vdd col_p ind_q7 l=300p
 xlln vdd col_n ind_q7 l=300p
+vstep step_drive 0 {vdd}
+rstep step_drive step_n 1k
+xagc col_p col_n step_n step_n step_n vdd 0 agc
 
 * 100 ohm differential source and load
 vsrc src_p src_n dc 0 ac 1

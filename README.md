@@ -82,7 +82,7 @@ Each drawn cell is one Magic Tcl script in layout/, with its two halves mirrored
 | Cell | Size (µm) | Block row, extracted, worst corner |
 |---|---|---|
 | stage1 | 187.2 × 65.7 | gain to the collectors 1.08 dB at slow_hot (≥ 0.75) |
-| stage2 | 147.0 × 79.1 | gain into 100 Ω -1.33 dB at slow_hot (≥ -2.1) |
+| stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.08 dB at slow_hot (≥ -0.25) |
 | agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
 
 RF ports sit on TopMetal2 at the outer edges. emit_p and emit_n of stage 1 are labelled right over the Q1 emitters, and those of stage 2 at the far ends of its degeneration resistors, whose 0.8 pH lead comes off the lumped Le2.

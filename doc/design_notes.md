@@ -70,6 +70,8 @@ With stage 1 extracted, the worst S11 went from -10.6 to -7.5 dB (slow_cold), ou
 
 The drawn collectors pulled Lload1 and Lload2 closer to 24 GHz, and the tone gain at typical rose from 19.0 dB (schematic without wire loads) to 22.0 dB. The -25 dBm tone then lost 0.99 dB against its 1 dB row. The stage-2 degeneration went from 55 to 70 Ω (the rppd grows from 1 to 1.35 µm, the leg-2 replica to 494 Ω), which brings the tone gain to 20.9 dB and the drop to 0.69 dB. The stage-2 block row was set again from the new schematic figure.
 
+The first stage-2 block bench left the AGC out, so Lload2 resonated near 35 GHz and extra collector capacitance raised the 24 GHz figure. The bench now switches the AGC schematic off across the collectors, where the extracted stage reads 0.33 dB under the schematic and the row can catch a heavy collector.
+
 ## Stage-1 block bench lost its operating point at slow_hot
 
 The block bench of stage 1 includes the bias cell, whose stage-2 leg then drives nothing but Cbias2. After the leg-2 cascodes went in, the operating point at slow_hot failed with and without gmin and source stepping. A nodeset on the leg-2 nodes, next to the one the bench already had for vbias and vcas, brings it back. The whole-LNA benches converge without one at every corner.
