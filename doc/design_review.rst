@@ -6,7 +6,7 @@ second reading of the plan and the specification. Each finding below is a concre
 table gives what we did about it and the row, bench or make target that covers it now. Where the
 part is not built yet, the cover is a key of signoff/pending. Figures in the fix column come from
 ``signoff run signoff/aqunel.toml`` and ``make backoff`` on the schematic, unless they name a
-development run.
+development run or the extracted core. The third review's figures are from the extracted core.
 
 First review
 ------------
