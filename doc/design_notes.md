@@ -1,6 +1,6 @@
 # Aqunel design notes
 
-These are the design failures we met while building the first cut, each with its cause and fix. Figures are from the schematic, through `signoff run signoff/aqunel.toml` or `make backoff`. Where a figure comes from a development deck rather than a committed bench, the note says so.
+These are the design failures we met, each with its cause and fix. Figures are from `signoff run signoff/aqunel.toml`, `signoff sim` on one of its benches, `make backoff` or `make corners`. Up to the note on the stage-2 degeneration they are schematic figures. From the note on the extracted stage 1 on, they are from the extracted core (stage1, stage2 and agc from their layouts, the bias cell as its schematic) unless the note says schematic. Where a figure comes from a development deck rather than a committed bench, the note says so.
 
 ## Cascode oscillated with a resistive base decoupling
 
