@@ -1,13 +1,15 @@
-"""Back-off sweep of the Trans1 length: NF at Q = 7 and lossless, and the input match at every corner.
+"""Back-off sweep of the Trans1 length on the extracted core: NF at Q = 7 and lossless, and the input match at every corner.
 
-Usage, from the project root after make netlist::
+Usage, from the project root, after the signoff sim runs of ``make backoff``::
 
-    python3 -m aqunel.backoff build/backoff
+    python3 -m aqunel.backoff sweep build/backoff --lengths 600u,700u,...,2000u
+    python3 -m aqunel.backoff point RUN_FOLDER
 
-Writes backoff.csv and backoff.png in that folder. The chosen length is the default len1 of
-spice/aqunel.spice; the NFmin-matched length is the one where the lossless Trans1 gives the least NF.
-The run fails if the chosen length does not beat the NFmin-matched one on NF with Q = 7, or misses
--8 dB of S11 at any corner.
+``sweep`` reads the runs left in build/backoff/q7 (every corner, Q = 7) and build/backoff/lossless
+(tt, lossless Trans1) and writes backoff.csv and backoff.png there. ``point`` is the post of the
+backoff bench. The chosen length is the default len1 of spice/aqunel.spice, and the NFmin-matched
+length is the one where the lossless Trans1 gives the least NF. The sweep fails if the chosen length
+does not beat the NFmin-matched one on NF at Q = 7, or misses -8 dB of S11 at any corner.
 """
 
 import argparse
@@ -18,14 +20,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runner
+from .figures import CENTER
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
-from .wrdata import read_wrdata
+from .post import Lines
+from .report import run_folder
+from .sparams import value_at
+from .wrdata import DataError, read_wrdata
 
-BENCH = runner.ROOT / "benches" / "backoff.sp"
-TOP = runner.ROOT / "spice" / "aqunel.spice"
-LENGTHS_UM = list(range(600, 2001, 100))
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "aqunel.spice"
+BENCH = "backoff"
+Q = 7
 LOSSLESS_Q = 1e9
+RUNS = {Q: "q7", LOSSLESS_Q: "lossless"}
 S11_LIMIT_DB = -8.0
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
@@ -33,7 +40,14 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 def chosen_length_um(path=TOP):
     found = re.search(r"^\+?.*\blen1=([\d.]+)u\b", Path(path).read_text(), re.M)
     if not found:
-        raise runner.RunError(f"{path}: no default len1 on the aqunel subcircuit")
+        raise DataError(f"{path}: no default len1 on the aqunel subcircuit")
+    return float(found[1])
+
+
+def length_um(word):
+    found = re.fullmatch(r"(\d+(?:\.\d*)?)u", word.strip())
+    if not found:
+        raise DataError(f"'{word}' is not a length in um (such as 1100u)")
     return float(found[1])
 
 
@@ -45,25 +59,25 @@ def worst_match_db(folder):
 
 
 def noise_db(folder):
-    frequency, density = read_noise(Path(folder) / "noise.txt")
-    return float(noise_figure_db(density[np.argmin(abs(frequency - 24e9))]))
+    path = Path(folder) / "noise.txt"
+    frequency, density = read_noise(path)
+    return float(noise_figure_db(value_at(frequency, density, CENTER, where=str(path))))
 
 
-def sweep(out, lengths):
-    table = runner.corners()
-    jobs, keys = [], []
-    for length in lengths:
-        for corner in CORNERS:
-            keys.append((length, corner, 7))
-            jobs.append((BENCH, table[corner], out / f"{corner}_{length:g}", {"len1": f"{length:g}u", "q1": 7}))
-        keys.append((length, "tt", LOSSLESS_Q))
-        jobs.append((BENCH, table["tt"], out / f"lossless_{length:g}", {"len1": f"{length:g}u", "q1": LOSSLESS_Q}))
-    folders = dict(zip(keys, runner.run_many(jobs)))
+def point_folder(folder, length, corner, q):
+    path = run_folder(Path(folder) / RUNS[q], BENCH, corner, len1=length, q1=q)
+    if not path.is_dir():
+        raise DataError(f"{path}: no run of len1={length} q1={q:g} at {corner}")
+    return path
+
+
+def sweep(folder, lengths):
     rows = []
     for length in lengths:
-        row = {"length_um": length, "nf_db": noise_db(folders[length, "tt", 7]),
-               "nf_lossless_db": noise_db(folders[length, "tt", LOSSLESS_Q])}
-        row |= {f"s11_{corner}_db": worst_match_db(folders[length, corner, 7]) for corner in CORNERS}
+        row = {"length_um": length_um(length),
+               "nf_db": noise_db(point_folder(folder, length, "tt", Q)),
+               "nf_lossless_db": noise_db(point_folder(folder, length, "tt", LOSSLESS_Q))}
+        row |= {f"s11_{corner}_db": worst_match_db(point_folder(folder, length, corner, Q)) for corner in CORNERS}
         rows.append(row)
     return rows
 
@@ -74,9 +88,29 @@ def mark(rows, chosen):
         row["mark"] = "nfmin" if row is best else ""
     picked = next((row for row in rows if row["length_um"] == chosen), None)
     if picked is None:
-        raise runner.RunError(f"the chosen length {chosen:g} um is not on the sweep")
+        raise DataError(f"the chosen length {chosen:g} um is not on the sweep")
     picked["mark"] = "chosen" if picked is not best else "nfmin chosen"
     return best, picked
+
+
+def failures(best, picked):
+    found = []
+    if picked is not best and picked["nf_db"] >= best["nf_db"]:
+        found.append(f"the chosen {picked['length_um']:g} um gives {picked['nf_db']:.2f} dB, "
+                     f"not less than {best['nf_db']:.2f} dB at the NFmin-matched {best['length_um']:g} um")
+    if misses := [corner for corner in CORNERS if picked[f"s11_{corner}_db"] > S11_LIMIT_DB]:
+        found.append(f"the chosen length misses S11 of {S11_LIMIT_DB} dB at {', '.join(misses)}")
+    return found
+
+
+def write_csv(rows, path):
+    fields = ["length_um", "nf_db", "nf_lossless_db", *(f"s11_{corner}_db" for corner in CORNERS), "mark"]
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fields)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.3f}" if isinstance(value, float) else value for key, value in row.items()}
+                            | {"length_um": f"{row['length_um']:g}"})
 
 
 def plot(rows, best, picked, path):
@@ -107,45 +141,59 @@ def plot(rows, best, picked, path):
     bottom.set_ylabel("worst Sdd11, 23.5-24.5 GHz (dB)")
     bottom.legend(fontsize=8, ncol=2)
     bottom.grid(alpha=0.3)
-    figure.suptitle("Aqunel back-off sweep, schematic, C1 fixed", fontsize=10)
+    figure.suptitle("Aqunel back-off sweep, extracted core, C1 fixed", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def post_point(folder):
+    lines = Lines()
+    lines.figure("nf_db", noise_db(folder))
+    lines.figure("s11_db", worst_match_db(folder))
+    lines.append(SHOT_NOISE_NOTE)
+    return lines
+
+
+def run_sweep(folder, lengths):
+    chosen = chosen_length_um()
+    rows = sweep(folder, lengths)
+    best, picked = mark(rows, chosen)
+    write_csv(rows, folder / "backoff.csv")
+    plot(rows, best, picked, folder / "backoff.png")
+
+    lines = [f"{'um':>6} {'NF':>6} {'NF lossless':>11} " + " ".join(f"{corner:>9}" for corner in CORNERS)]
+    for row in rows:
+        lines.append(f"{row['length_um']:6g} {row['nf_db']:6.2f} {row['nf_lossless_db']:11.2f} "
+                     + " ".join(f"{row[f's11_{corner}_db']:9.2f}" for corner in CORNERS) + f"  {row['mark']}")
+    lines.append(SHOT_NOISE_NOTE)
+    return lines, failures(best, picked)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aqunel.backoff")
-    parser.add_argument("folder", type=Path)
+    commands = parser.add_subparsers(dest="command", required=True)
+    table = commands.add_parser("sweep", help="table and plot of the whole sweep")
+    table.add_argument("folder", type=Path)
+    table.add_argument("--lengths", required=True, type=lambda text: text.split(","),
+                       help="the len1 values given to signoff sim, such as 600u,700u")
+    point = commands.add_parser("point", help="figures of one run")
+    point.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
+
     try:
-        chosen = chosen_length_um()
-        rows = sweep(args.folder, sorted(set(LENGTHS_UM) | {chosen}))
-        best, picked = mark(rows, chosen)
-    except (runner.RunError, ValueError) as error:
-        print(f"aqunel.backoff: {error}", file=sys.stderr)
+        if args.command == "point":
+            lines, found = post_point(args.folder), []
+        else:
+            lines, found = run_sweep(args.folder, args.lengths)
+    except (ValueError, OSError) as error:
+        print(f"aqunel.backoff {args.command}: {error}", file=sys.stderr)
         return 1
 
-    fields = ["length_um", "nf_db", "nf_lossless_db", *(f"s11_{corner}_db" for corner in CORNERS), "mark"]
-    with open(args.folder / "backoff.csv", "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fields)
-        writer.writeheader()
-        writer.writerows({key: (f"{value:.3f}" if isinstance(value, float) else value) for key, value in row.items()} for row in rows)
-    plot(rows, best, picked, args.folder / "backoff.png")
-
-    print(f"{'um':>6} {'NF':>6} {'NF lossless':>11} " + " ".join(f"{corner:>9}" for corner in CORNERS))
-    for row in rows:
-        print(f"{row['length_um']:6g} {row['nf_db']:6.2f} {row['nf_lossless_db']:11.2f} "
-              + " ".join(f"{row[f's11_{corner}_db']:9.2f}" for corner in CORNERS) + f"  {row['mark']}")
-    print(SHOT_NOISE_NOTE)
-
-    failures = []
-    if picked is not best and picked["nf_db"] >= best["nf_db"]:
-        failures.append(f"the chosen {picked['length_um']:g} um gives {picked['nf_db']:.2f} dB, "
-                        f"not less than {best['nf_db']:.2f} dB at the NFmin-matched {best['length_um']:g} um")
-    if misses := [corner for corner in CORNERS if picked[f"s11_{corner}_db"] > S11_LIMIT_DB]:
-        failures.append(f"the chosen length misses S11 of {S11_LIMIT_DB} dB at {', '.join(misses)}")
-    for failure in failures:
+    print("\n".join(lines))
+    for failure in found:
         print(f"aqunel.backoff: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

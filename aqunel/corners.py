@@ -16,8 +16,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .runner import ROOT
 
+ROOT = Path(__file__).resolve().parent.parent
 MODELS = "signoff/aqunel.toml"
 CROSSINGS = "corners/crossings.toml"
 MAIN_CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")

@@ -143,6 +143,7 @@ def post_lna_sp(folder):
 
     s11 = figures.worst_reflection_db(portsets, port=1)
     s22 = figures.worst_reflection_db(portsets, port=2)
+    s22_top = figures.worst_reflection_db({order[0]: top}, port=2)
     s12 = figures.worst_transmission_db(portsets, to_port=1, from_port=2)
     k_dd = figures.min_k(portsets, modes=("dd",))
     k_cc = figures.min_k(portsets, modes=("cc",))
@@ -161,6 +162,7 @@ def post_lna_sp(folder):
     # informative
     for setting in order:
         lines.figure(f"s21_{setting}_db", figures.transmission_db(portsets[setting]))
+    lines.figure("s22_max_gain_db", s22_top.value)
     lines.figure("s22_db", s22.value)
     lines.figure("scc21_db", figures.transmission_db(top, mode="cc"))
     lines.figure("k_min_dd", k_dd.value)
@@ -170,6 +172,8 @@ def post_lna_sp(folder):
     lines.where("s11_db", s11)
     lines.where("k_min", k)
     lines.where("delta_max", delta)
+    lines.where("s22_max_gain_db", s22_top)
+    lines.where("s22_db", s22)
     return lines
 
 

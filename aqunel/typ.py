@@ -1,39 +1,48 @@
-"""The whole LNA at the typical corner: mixed-mode S-parameters, K and NF at 24 GHz.
+"""make typ: the whole LNA at tt from the lna_sp and lna_noise runs that signoff sim leaves.
 
-Usage, from the project root after make netlist::
+Usage, from the project root::
 
-    python3 -m aqunel.typ build/typ
-
-Runs benches/lna_sp.sp and benches/lna_noise.sp on the schematic netlists and writes
-aqunel_tt.s4p (single-ended, ports in_p in_n out_p out_n, 50 ohm, maximum gain).
+    signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt --out build/typ/signoff
+    python3 -m aqunel.typ build/typ/signoff build/typ/aqunel_tt.s4p
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import runner
-from .report import build_report
+from .corners import MODELS, drawn_cells
+from .report import build_report, run_folder, write_touchstone
+from .wrdata import DataError
+
+CORNER = "tt"
+
+
+def source_line(cells):
+    drawn = ", ".join(cells) or "no cell"
+    return f"signoff sim {MODELS} at {CORNER}, {drawn} extracted from their layouts, other cells as schematics"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aqunel.typ")
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("folder", type=Path, help="the --out folder of signoff sim")
+    parser.add_argument("touchstone", type=Path, help="output file, must end in .s4p")
     args = parser.parse_args(argv)
-    corner = runner.corners()["tt"]
+
+    sp = run_folder(args.folder, "lna_sp", CORNER)
+    noise = run_folder(args.folder, "lna_noise", CORNER)
     try:
-        sp, noise = runner.run_many([
-            (runner.ROOT / "benches" / "lna_sp.sp", corner, args.folder / "lna_sp"),
-            (runner.ROOT / "benches" / "lna_noise.sp", corner, args.folder / "lna_noise"),
-        ])
+        for folder in (sp, noise):
+            if not folder.is_dir():
+                raise DataError(f"{folder}: no such run folder")
+        cells = drawn_cells()
         portset, lines = build_report(sp, noise_path=noise / "noise.txt")
-        target = args.folder / "aqunel_tt.s4p"
-        portset.se.write_touchstone(str(target))
-    except (runner.RunError, ValueError, OSError) as error:
+        write_touchstone(portset, args.touchstone, source=source_line(cells))
+    except (ValueError, OSError) as error:
         print(f"aqunel.typ: {error}", file=sys.stderr)
         return 1
+
     print("\n".join(lines))
-    print(f"schematic netlists at tt; wrote {target}")
+    print(f"{source_line(cells)}; wrote {args.touchstone}")
     return 0
 
 
