@@ -14,6 +14,7 @@ GROUND = "0"
 
 HBT_LIMITS = {"vce": 1.6, "vbe": 1.6, "vbc": 5.1}
 HV_MOS_LIMITS = {"vds": 3.0, "vgs": 3.0, "vgd": 3.0, "vgb": 3.0, "vdb": 1.6, "vsb": 1.6}
+SIGNAL_PATH = ("stage1.", "stage2.", "agc.")
 
 
 @dataclass(frozen=True)
@@ -32,16 +33,16 @@ def devices():
     table = []
     for side in ("p", "n"):
         table += [
-            Device(f"stage1.Q2{side.upper()}", "npn", (f"xdut.col1_{side}", f"xdut.xs1.cas_{side}", f"xdut.xs1.mid_{side}")),
-            Device(f"stage1.Q1{side.upper()}", "npn", (f"xdut.xs1.mid_{side}", f"xdut.xs1.base_{side}", f"xdut.emit1_{side}")),
-            Device(f"stage2.Q4{side.upper()}", "npn", (f"xdut.col2_{side}", f"xdut.xs2.cas_{side}", f"xdut.xs2.mid_{side}")),
-            Device(f"stage2.Q3{side.upper()}", "npn", (f"xdut.xs2.mid_{side}", f"xdut.xs2.base_{side}", f"xdut.xs2.ee_{side}")),
+            Device(f"stage1.Q2{side.upper()}", "npn", (f"xdut.xfront.col1_{side}", f"xdut.xfront.xs1.cas_{side}", f"xdut.xfront.xs1.mid_{side}")),
+            Device(f"stage1.Q1{side.upper()}", "npn", (f"xdut.xfront.xs1.mid_{side}", f"xdut.xfront.xs1.base_{side}", f"xdut.xfront.emit1_{side}")),
+            Device(f"stage2.Q4{side.upper()}", "npn", (f"xdut.xback.col2_{side}", f"xdut.xback.xs2.cas_{side}", f"xdut.xback.xs2.mid_{side}")),
+            Device(f"stage2.Q3{side.upper()}", "npn", (f"xdut.xback.xs2.mid_{side}", f"xdut.xback.xs2.base_{side}", f"xdut.xback.xs2.ee_{side}")),
         ]
     for segment in (1, 2, 3):
-        gate = f"xdut.xagc.g{segment}"
+        gate = f"xdut.xback.xagc.g{segment}"
         table += [
-            Device(f"agc.M{segment}P", "mos", ("xdut.col2_p", gate, "xdut.col2_n", "vdd")),
-            Device(f"agc.M{segment}N", "mos", ("xdut.col2_n", gate, "xdut.col2_p", "vdd")),
+            Device(f"agc.M{segment}P", "mos", ("xdut.xback.col2_p", gate, "xdut.xback.col2_n", "vdd")),
+            Device(f"agc.M{segment}N", "mos", ("xdut.xback.col2_n", gate, "xdut.xback.col2_p", "vdd")),
         ]
     bias = "xdut.xbias."
     table += [
@@ -74,9 +75,13 @@ def _pairs(device):
     return pairs, HV_MOS_LIMITS
 
 
-def peak_voltages(path):
-    """Worst |V| of each terminal pair of each device, with its limit: a list of rows."""
-    table = read_wrdata(path, scale="time")
+def signal_path_devices():
+    """The devices that a tone at the input reaches: Q1 to Q4 of both halves and the AGC."""
+    return [device for device in devices() if device.name.startswith(SIGNAL_PATH)]
+
+
+def terminal_voltages(table, table_devices=None):
+    """(device, quantity, waveform, limit) of every terminal pair, from a wrdata table of net voltages."""
     time = table.scale
 
     def net(name):
@@ -84,13 +89,20 @@ def peak_voltages(path):
             return np.zeros_like(time)
         return table.first_of((f"v({name})",), is_complex=False)
 
-    rows = []
-    for device in devices():
+    for device in devices() if table_devices is None else table_devices:
         pairs, limits = _pairs(device)
         for quantity, (plus, minus) in pairs.items():
-            wave = net(plus) - net(minus)
-            index = int(np.argmax(np.abs(wave)))
-            rows.append((device.name, quantity, float(abs(wave[index])), limits[quantity], float(time[index])))
+            yield device.name, quantity, net(plus) - net(minus), limits[quantity]
+
+
+def peak_voltages(path):
+    """Worst |V| of each terminal pair of each device, with its limit: a list of rows."""
+    table = read_wrdata(path, scale="time")
+    time = table.scale
+    rows = []
+    for name, quantity, wave, limit in terminal_voltages(table):
+        index = int(np.argmax(np.abs(wave)))
+        rows.append((name, quantity, float(abs(wave[index])), limit, float(time[index])))
     if not rows:
         raise DataError(f"{path}: no device voltages")
     return rows

@@ -34,11 +34,11 @@ xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
 
 .options method=gear
 .control
-save v(out_p) v(out_n) v(src_p) v(src_n) v(vdd) v(iref) vdd#branch l.xdut.xll1p.l1#branch l.xdut.xll1n.l1#branch l.xdut.xll2p.l1#branch l.xdut.xll2n.l1#branch
+save v(out_p) v(out_n) v(src_p) v(src_n) v(vdd) v(iref) vdd#branch l.xdut.xfront.xll1p.l1#branch l.xdut.xfront.xll1n.l1#branch l.xdut.xback.xll2p.l1#branch l.xdut.xback.xll2n.l1#branch
 tran 0.5p 48n
 let vdd_current = -vdd#branch
-let i_stage1 = l.xdut.xll1p.l1#branch + l.xdut.xll1n.l1#branch
-let i_stage2 = l.xdut.xll2p.l1#branch + l.xdut.xll2n.l1#branch
+let i_stage1 = l.xdut.xfront.xll1p.l1#branch + l.xdut.xfront.xll1n.l1#branch
+let i_stage2 = l.xdut.xback.xll2p.l1#branch + l.xdut.xback.xll2n.l1#branch
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(out_p) v(out_n) v(src_p) v(src_n) vdd_current v(vdd) v(iref) i_stage1 i_stage2

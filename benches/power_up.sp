@@ -33,11 +33,11 @@ set wr_vecnames
 * terminals of every transistor, by the nets of the schematics
 wrdata terminals.txt vdd_current v(vdd) v(iref) v(step1_n) v(step2_n) v(step3_n)
 + v(xdut.vbias) v(xdut.vbias2) v(xdut.vcas)
-+ v(xdut.col1_p) v(xdut.col1_n) v(xdut.xs1.mid_p) v(xdut.xs1.mid_n) v(xdut.xs1.cas_p) v(xdut.xs1.cas_n)
-+ v(xdut.xs1.base_p) v(xdut.xs1.base_n) v(xdut.emit1_p) v(xdut.emit1_n)
-+ v(xdut.col2_p) v(xdut.col2_n) v(xdut.xs2.mid_p) v(xdut.xs2.mid_n) v(xdut.xs2.cas_p) v(xdut.xs2.cas_n)
-+ v(xdut.xs2.base_p) v(xdut.xs2.base_n) v(xdut.xs2.ee_p) v(xdut.xs2.ee_n)
-+ v(xdut.xagc.g1) v(xdut.xagc.g2) v(xdut.xagc.g3)
++ v(xdut.xfront.col1_p) v(xdut.xfront.col1_n) v(xdut.xfront.xs1.mid_p) v(xdut.xfront.xs1.mid_n) v(xdut.xfront.xs1.cas_p) v(xdut.xfront.xs1.cas_n)
++ v(xdut.xfront.xs1.base_p) v(xdut.xfront.xs1.base_n) v(xdut.xfront.emit1_p) v(xdut.xfront.emit1_n)
++ v(xdut.xback.col2_p) v(xdut.xback.col2_n) v(xdut.xback.xs2.mid_p) v(xdut.xback.xs2.mid_n) v(xdut.xback.xs2.cas_p) v(xdut.xback.xs2.cas_n)
++ v(xdut.xback.xs2.base_p) v(xdut.xback.xs2.base_n) v(xdut.xback.xs2.ee_p) v(xdut.xback.xs2.ee_n)
++ v(xdut.xback.xagc.g1) v(xdut.xback.xagc.g2) v(xdut.xback.xagc.g3)
 + v(xdut.xbias.bref) v(xdut.xbias.eref) v(xdut.xbias.pgate) v(xdut.xbias.nsrc) v(xdut.xbias.ncol) v(xdut.xbias.bcas)
 + v(xdut.xbias.ncopy) v(xdut.xbias.ccopy) v(xdut.xbias.cref2) v(xdut.xbias.bcopy) v(xdut.xbias.ecopy) v(xdut.xbias.iref2) v(xdut.xbias.bref2) v(xdut.xbias.eref2)
 + v(xdut.xbias.pgate2) v(xdut.xbias.nsrc2)

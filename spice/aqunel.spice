@@ -3,6 +3,13 @@
 * len1 and q1 move only for the back-off sweep
 .subckt aqunel rfin_p rfin_n rfout_p rfout_n iref step1_n step2_n step3_n vdd vss
 + len1=1100u q1=7
+xfront rfin_p rfin_n in2_p in2_n vbias vcas vdd vss aqunel_front len1={len1} q1={q1}
+xback in2_p in2_n rfout_p rfout_n vbias2 vcas step1_n step2_n step3_n vdd vss aqunel_back
+xbias iref vbias vcas vdd vss vbias2 bias
+.ends aqunel
+
+* Input network, stage 1 and Trans2, up to the stage-2 input pins
+.subckt aqunel_front rfin_p rfin_n in2_p in2_n vbias vcas vdd vss len1=1100u q1=7
 
 * input network: C1 at the pad, then Trans1.
 * Trans1 is a 75 ohm line: for the same rotation it carries less standing-wave current
@@ -22,8 +29,10 @@ xll1n vdd col1_n ind_q7 l=250p
 * interstage
 xt2p col1_p in2_p vss line_q7 len=400u
 xt2n col1_n in2_n vss line_q7 len=400u
+.ends aqunel_front
 
-* second stage on its own bias line, output L-match and AGC
+* Stage 2 from its input pins, with its output L-match and the AGC
+.subckt aqunel_back in2_p in2_n rfout_p rfout_n vbias2 vcas step1_n step2_n step3_n vdd vss
 xs2 in2_p in2_n emit2_p emit2_n col2_p col2_n rfout_p rfout_n vbias2 vcas vdd vss stage2
 * The drawn Q3 emitter reaches its degeneration resistor through 3.7 um of Metal2 (about 0.8 pH),
 * which comes off the lumped Le2.
@@ -32,6 +41,4 @@ xle2n emit2_n vss ind_q7 l=24.2p
 xll2p vdd col2_p ind_q7 l=300p
 xll2n vdd col2_n ind_q7 l=300p
 xagc col2_p col2_n step1_n step2_n step3_n vdd vss agc
-
-xbias iref vbias vcas vdd vss vbias2 bias
-.ends aqunel
+.ends aqunel_back
