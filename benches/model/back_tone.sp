@@ -1,0 +1,45 @@
+Aqunel model: stage 2 and the AGC under a 24 GHz tone in five steps, from the stage-1 output impedance
+
+.param seg=6n ramp=0.2n amp1=1m amp2=2m amp3=3m amp4=4m amp5=5m
+
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 0.5
+iref vdd iref 250u
+rref vdd iref 1meg
+vstep1 step1_drive 0 {vdd}
+rstep1 step1_drive step1_n 1k
+vstep2 step2_drive 0 {vdd}
+rstep2 step2_drive step2_n 1k
+vstep3 step3_drive 0 {vdd}
+rstep3 step3_drive step3_n 1k
+
+rterm_p in_p 0 50
+rterm_n in_n 0 50
+xfront in_p in_n open_p open_n vbias vcas vdd 0 aqunel_front
+
+.include zsource.spice
+benv envelope 0 v = pwl(time, 0, {amp1}, {seg}, {amp1}, {seg+ramp}, {amp2}, {2*seg}, {amp2}, {2*seg+ramp}, {amp3},
++ {3*seg}, {amp3}, {3*seg+ramp}, {amp4}, {4*seg}, {amp4}, {4*seg+ramp}, {amp5}, {5*seg}, {amp5})
+bsrc_p src_p 0 v = {vdd} + v(envelope) * sin(2*pi*24e9*time)
+bsrc_n src_n 0 v = {vdd} - v(envelope) * sin(2*pi*24e9*time)
+xzp src_p in2_p zsource
+xzn src_n in2_n zsource
+rload_p out_p 0 50
+rload_n out_n 0 50
+
+xback in2_p in2_n out_p out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel_back
+xbias iref vbias vcas vdd 0 vbias2 bias
+* Without the whole LNA around it the bias finds no operating point at slow_hot,
+* so it starts from the levels it settles to.
+.nodeset v(vbias)=0.85 v(vcas)=1.4 v(xbias.ncopy)=1.0 v(xbias.iref2)=0.8 v(vbias2)=0.9
+
+.options method=gear
+.tran 0.5p {5*seg}
+.control
+save v(in2_p) v(in2_n) v(out_p) v(out_n)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata back_tone.txt v(in2_p) v(in2_n) v(out_p) v(out_n)
+.endc
+.end

@@ -1,0 +1,35 @@
+Aqunel model: the whole LNA at maximum gain, small-signal gain and noise at 24 GHz
+
+* supply, reference and AGC pins, every segment off
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 0.5 noisy=0
+iref vdd iref 250u
+rref vdd iref 1meg noisy=0
+vstep1 step1_drive 0 {vdd}
+rstep1 step1_drive step1_n 1k noisy=0
+vstep2 step2_drive 0 {vdd}
+rstep2 step2_drive step2_n 1k noisy=0
+vstep3 step3_drive 0 {vdd}
+rstep3 step3_drive step3_n 1k noisy=0
+
+* differential EMF of 1 V behind 100 ohm, 100 ohm load
+vsrc src_p src_n dc 0 ac 1
+rsrc_p src_p in_p 50 noisy=0
+rsrc_n src_n in_n 50 noisy=0
+rsrc_dc src_n 0 1g noisy=0
+rload_p out_p 0 50 noisy=0
+rload_n out_n 0 50 noisy=0
+
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(out_p,out_n) vsrc lin 1 24G 24G
+setplot noise1
+wrdata lna_noise.txt inoise_spectrum onoise_spectrum
+setplot const
+ac lin 1 24G 24G
+wrdata lna_ac.txt v(out_p) v(out_n) v(xdut.in2_p) v(xdut.in2_n)
+.endc
+.end
