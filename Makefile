@@ -12,8 +12,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := stage1 stage2 agc
 GDS := $(DRAWN:%=build/layout/%.gds)
+PYTHON_STAMP := build/python.stamp
+JOBS ?= 4
+MAIN_CORNERS := tt,slow_hot,slow_cold,fast_cold
+BACKOFF_LENGTHS := 600u,700u,800u,900u,1000u,1100u,1200u,1300u,1400u,1500u,1600u,1700u,1800u,1900u,2000u
 
-.PHONY: all netlist gds layout typ backoff corners check test signoff clean
+.PHONY: all netlist gds layout typ backoff corners model strong datasheet check test signoff clean
 
 all: netlist
 
@@ -49,26 +53,57 @@ layout: netlist gds
 	@for cell in $(DRAWN); do \
 		klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
-typ: netlist
-	$(PYTHON) -m aqunel.typ build/typ
+# the package, its test and plot extras and their PyPI dependencies
+$(PYTHON_STAMP): pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -e '.[test,plot]'
+	@touch $@
+
+# the drawn core extracted, as signoff/aqunel.toml reads it
+typ: netlist gds $(PYTHON_STAMP)
+	signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt -j $(JOBS) --out build/typ/signoff
+	$(PYTHON) -m aqunel.typ build/typ/signoff build/typ/aqunel_tt.s4p
 
 # writes doc/backoff.png, which is committed
-backoff: netlist
-	@mkdir -p build/backoff
-	$(PYTHON) -m aqunel.backoff build/backoff
+backoff: netlist gds $(PYTHON_STAMP)
+	signoff sim corners/sweeps.toml backoff --corner $(MAIN_CORNERS) --at len1=$(BACKOFF_LENGTHS) --at q1=7 \
+		-j $(JOBS) --out build/backoff/q7
+	signoff sim corners/sweeps.toml backoff --corner tt --at len1=$(BACKOFF_LENGTHS) --at q1=1e9 \
+		-j $(JOBS) --out build/backoff/lossless
+	$(PYTHON) -m aqunel.backoff sweep build/backoff --lengths $(BACKOFF_LENGTHS)
 	cp build/backoff/backoff.png doc/backoff.png
 
 # the models configuration, the crossings and the power-up run, outside CI
-corners: netlist
-	$(PYTHON) -m aqunel.corners build/corners
+corners: netlist gds $(PYTHON_STAMP)
+	$(PYTHON) -m aqunel.corners build/corners --jobs $(JOBS)
 
-test:
+# the Friis model at every corner, with two-tone points of the transistors, outside CI
+model: netlist gds $(PYTHON_STAMP)
+	rm -rf build/model
+	signoff sim signoff/aqunel.toml model --corner $(MAIN_CORNERS) -j $(JOBS) --out build/model/sim
+	signoff sim corners/model.toml two_tone --corner $(MAIN_CORNERS) -j $(JOBS) --out build/model/two_tone
+	$(PYTHON) -m aqunel.model_report build/model
+
+# the strong-input run and the absolute maximum input at fast_cold and slow_cold, outside CI
+strong: netlist gds $(PYTHON_STAMP)
+	rm -rf build/strong/run
+	signoff sim corners/strong.toml lna_strong --corner fast_cold,slow_cold -j $(JOBS) --out build/strong/run
+
+# the datasheet's plots in doc/, which are committed; outside CI
+datasheet: model strong $(PYTHON_STAMP)
+	rm -rf build/datasheet/sim
+	signoff sim corners/datasheet.toml lna_sp lna_noise_band --corner $(MAIN_CORNERS) -j $(JOBS) \
+		--out build/datasheet/sim
+	$(PYTHON) -m aqunel.datasheet build/datasheet/sim --out doc/
+	$(PYTHON) -m aqunel.model_report build/model --png doc/model_im3.png
+
+test: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: $(PYTHON_STAMP) test signoff
 
 clean:
 	rm -rf build

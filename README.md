@@ -71,7 +71,7 @@ The -25 dBm row is a project row at typical only. The other corners are printed 
 
 `make corners` runs the same configuration again, then lna_sp, lna_noise and bias_loop on the extracted core at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and a power-up run. Every row holds at the crossings, with NF at most 3.42 dB and S11 at most -9.95 dB there. In the power-up run, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.50 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on six sg13_hv devices reaches up to 1.89 V against the 1.6 V that the sg13_hv card gives for its junctions, which is listed as open.
 
-The back-off sweep (`make backoff`, schematic cells without wire loads, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1400 µm, and the chosen 1100 µm gives 3.33 dB against 3.39 dB there, with a worst S11 of -9.0 dB over the corners. On the extracted core the chosen length reads 3.20 dB.
+The back-off sweep (`make backoff`, extracted core, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.20 dB against 3.24 dB there, with a worst S11 of -9.7 dB over the corners where 1200 µm would give -7.2 dB.
 
 ![Back-off sweep](doc/backoff.png)
 
@@ -100,12 +100,11 @@ The project needs ngspice, xschem, Magic, KLayout with its Python module (`$PYTH
 On a fresh machine:
 
 ```
-python3 -m pip install -e '.[test,plot]'
 make typ
 make check
 ```
 
-`make typ` runs the whole LNA at typical, on the schematic cells, and prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz. It writes build/typ/aqunel_tt.s4p. `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` runs the corners, the crossings and the power-up run and writes build/corners/table.md; it takes a few minutes and is not part of CI. `make backoff` redraws doc/backoff.png and writes build/backoff/backoff.csv; its plot needs matplotlib, the `plot` extra. Every make target sets PDK=ihp-sg13g2 itself.
+Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted core, with the bias cell as its schematic. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` runs the corners, the crossings and the power-up run and writes build/corners/table.md. It takes a few minutes and is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 

@@ -28,7 +28,7 @@ A Miller capacitor from the reference collector to its base alone gave about 7 d
 
 ## The back-off sweep ignored its own lengths
 
-The first version of the sweep put its `.param len1` ahead of the deck's default, and ngspice keeps the last definition. Every length gave the same result, and the sweep failed its own check that the chosen length beats the NFmin-matched one. The runner now places the swept values just before `.end`.
+The first version of the sweep put its `.param len1` ahead of the deck's default, and ngspice keeps the last definition. Every length gave the same result, and the sweep failed its own check that the chosen length beats the NFmin-matched one. The swept values then went just before `.end`. The sweep now runs through `signoff sim --at`, which sets each point's parameters itself.
 
 ## AGC off-state capacitance above the plan's limit
 
