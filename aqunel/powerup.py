@@ -35,6 +35,8 @@ def devices():
         table += [
             Device(f"stage1.Q2{side.upper()}", "npn", (f"xdut.xfront.col1_{side}", f"xdut.xfront.xs1.cas_{side}", f"xdut.xfront.xs1.mid_{side}")),
             Device(f"stage1.Q1{side.upper()}", "npn", (f"xdut.xfront.xs1.mid_{side}", f"xdut.xfront.xs1.base_{side}", f"xdut.xfront.emit1_{side}")),
+            Device(f"stage1.QCL{side.upper()}", "npn", (f"xdut.xfront.col1_{side}", f"xdut.xfront.col1_{side}",
+                                                          f"xdut.xfront.col1_{'n' if side == 'p' else 'p'}")),
             Device(f"stage2.Q4{side.upper()}", "npn", (f"xdut.xback.col2_{side}", f"xdut.xback.xs2.cas_{side}", f"xdut.xback.xs2.mid_{side}")),
             Device(f"stage2.Q3{side.upper()}", "npn", (f"xdut.xback.xs2.mid_{side}", f"xdut.xback.xs2.base_{side}", f"xdut.xback.xs2.ee_{side}")),
         ]
@@ -76,7 +78,7 @@ def _pairs(device):
 
 
 def signal_path_devices():
-    """The devices that a tone at the input reaches: Q1 to Q4 of both halves and the AGC."""
+    """The devices that a tone at the input reaches: Q1 to Q4 and the clamp of both halves, and the AGC."""
     return [device for device in devices() if device.name.startswith(SIGNAL_PATH)]
 
 

@@ -24,8 +24,8 @@ xdut in_p in_n emit_p emit_n col_p col_n vbias vcas vdd 0 stage1
 * lumped Le1 and Lload1
 xle_p emit_p 0 ind_q7 l=25p
 xle_n emit_n 0 ind_q7 l=25p
-xload_p vdd col_p ind_q7 l=250p
-xload_n vdd col_n ind_q7 l=250p
+xload_p vdd col_p ind_q7 l=228p
+xload_n vdd col_n ind_q7 l=228p
 
 * 100 ohm differential load through DC blocks
 cblock_p col_p out_p 10p

@@ -19,6 +19,9 @@ T {Q1 input pair, Nx=10 at 2.5 mA
 Q2 cascode, sized as Q1} -150 210 0 0 0.3 0.3 {}
 T {vdd decoupling, 4 x 1.35 pF
 The common mode needs a stiff vdd to keep K > 1.} -350 720 0 0 0.3 0.3 {}
+T {collector clamp, 2 x Nx=1 antiparallel
+A strong input swings the Q2 collectors past the 1.6 V
+Vce limit of npn13G2. Lload1 is tuned to 228 pH with them in place.} -20 -470 0 0 0.3 0.3 {}
 N -180 -120 -180 -90 {lab=col_p}
 N -180 -60 -110 -60 {lab=vss}
 N -180 130 -180 160 {lab=emit_p}
@@ -57,6 +60,12 @@ N 110 570 110 590 {lab=vdd}
 N 110 650 110 670 {lab=vss}
 N 330 570 330 590 {lab=vdd}
 N 330 650 330 670 {lab=vss}
+N -80 -360 -80 -340 {lab=col_p}
+N -80 -280 -80 -260 {lab=col_n}
+N -80 -310 -30 -310 {lab=vss}
+N 80 -360 80 -340 {lab=col_n}
+N 80 -280 80 -260 {lab=col_p}
+N 30 -310 80 -310 {lab=vss}
 C {iopin.sym} -1560 -420 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1560 -390 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -1560 -360 0 0 {name=p3 lab=emit_p}
@@ -127,3 +136,13 @@ C {lab_pin.sym} 110 570 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 110 670 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 570 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 330 670 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} -100 -310 0 0 {name=QCLP model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 100 -310 0 1 {name=QCLN model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -80 -360 0 1 {name=l59 sig_type=std_logic lab=col_p}
+C {lab_pin.sym} -120 -310 0 0 {name=l60 sig_type=std_logic lab=col_p}
+C {lab_pin.sym} -80 -260 0 1 {name=l61 sig_type=std_logic lab=col_n}
+C {lab_pin.sym} -30 -310 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 -360 0 0 {name=l63 sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 120 -310 0 1 {name=l64 sig_type=std_logic lab=col_n}
+C {lab_pin.sym} 80 -260 0 0 {name=l65 sig_type=std_logic lab=col_p}
+C {lab_pin.sym} 30 -310 0 0 {name=l66 sig_type=std_logic lab=vss}

@@ -3,11 +3,12 @@
 # draw_half is run once per side. Its u runs from the outer edge (u = 0) to the axis (u = $half),
 # and mirror turns u into x, so the p half lies left of x = 0 and the n half is its mirror image.
 
-set half 93.6
+set half 101.0
 
 set folder [file normalize build/layout]
 gds readonly true
 gds read $folder/npn13G2_nx10.gds
+gds read $folder/npn13G2_nx1.gds
 load stage1
 
 proc mirror {u} {
@@ -63,6 +64,7 @@ proc port_label {name layer u y index} {
 
 # devices
 set npn npn13G2_nx10
+set diode npn13G2_nx1
 set rfeed [generate rppd {w 0.5 l 9.44 bar 0}]
 set rcas [generate rppd {w 2 l 1 bar 0}]
 set rdamp [generate rppd {w 60 l 0.5 bar 0}]
@@ -71,7 +73,7 @@ set ccas [generate cap_cmim {w 20 l 20}]
 set cdec [generate cap_cmim {w 30 l 30}]
 
 proc draw_half {} {
-    global npn rfeed rcas rdamp cblock ccas cdec
+    global npn diode rfeed rcas rdamp cblock ccas cdec
 
     # Q1 below, Q2 above, same orientation
     place $npn 35.0 20.0
@@ -113,6 +115,26 @@ proc draw_half {} {
     rect metal7 0.0 29.22 52.575 33.5
     rect via6 34.2 29.3 52.45 32.4
 
+    # clamp: collector and base on col
+    # The TopMetal2 run to the diode lies over the gap between the decoupling caps, to keep its
+    # capacitance low.
+    place $diode 97.1 30.5
+    rect metal7 50.6 32.5 98.1 34.5
+    stack 1 6 96.1 32.5 98.1 34.5
+    rect via6 96.15 32.55 98.05 34.45
+    rect metal1 95.5 31.51 98.025 32.5
+    rect metal1 95.5 29.24 95.9 32.5
+    rect metal1 95.5 29.24 96.2 29.48
+
+    # clamp crossover: emitter to the far diode's collector stack
+    # The two crossing wires can't be mirror images on one layer, so the p half draws its own on
+    # Metal3 and the n half on Metal4, over the same outline.
+    set cross [expr {$::side > 0 ? 3 : 4}]
+    stack 2 $cross 96.85 29.8 97.35 30.3
+    rect metal$cross 96.85 29.8 97.35 31.1
+    rect metal$cross 96.85 30.7 105.15 31.1
+    rect metal$cross 104.65 30.7 105.15 33.0
+
     # cas: Q2 base bar out to the inner side, to CCP and RCP
     rect metal1 52.625 26.94 53.4 27.18
     rect metal1 53.0 25.9 55.6 28.4
@@ -131,14 +153,18 @@ proc draw_half {} {
     rect metal1 59.5 6.0 61.5 62.0
     stack 1 5 60.4 6.0 61.5 62.0
     rect metal5 61.5 6.0 62.0 62.0
-    rect metal5 62.0 0.0 $::half 65.1
+    rect metal5 62.0 0.0 93.6 65.1
+    rect metal5 93.6 0.0 $::half 26.0
+    rect metal5 93.6 38.0 $::half 65.1
     rect metal1 56.0 60.0 57.84 62.0
     rect metal1 31.1 2.2 60.3 3.2
     rect metal1 31.1 3.2 31.4 3.87
     rect metal1 57.6 3.2 60.4 3.6
 
     # vdd: decoupling top plates joined at the axis
-    rect metal6 92.0 2.1 $::half 64.9
+    rect metal6 92.0 2.1 93.8 64.9
+    rect metal6 93.8 2.1 $::half 26.0
+    rect metal6 93.8 38.0 $::half 64.9
 
     # vbias rail along the bottom edge
     rect metal2 31.4 0.3 32.6 4.7
@@ -156,8 +182,10 @@ foreach side {1 -1} {
 }
 
 # vdd strap on the axis
+# vss and vdd cross the axis above and below the clamp only, to keep both planes off col_p and col_n.
 set side 1
-stack 6 7 [expr {$half - 1.6}] 2.1 [expr {$half + 1.6}] 64.9
+stack 6 7 [expr {$half - 1.6}] 2.1 [expr {$half + 1.6}] 26.0
+stack 6 7 [expr {$half - 1.6}] 38.0 [expr {$half + 1.6}] 64.9
 
 # ports, in the schematic's order
 port_label in_p metal7 1.0 15.0 1

@@ -23,8 +23,8 @@ xt1n rfin_n in1_n vss line_q7 z0=75 len={len1} q={q1}
 xs1 in1_p in1_n emit1_p emit1_n col1_p col1_n vbias vcas vdd vss stage1
 xle1p emit1_p vss ind_q7 l=25p
 xle1n emit1_n vss ind_q7 l=25p
-xll1p vdd col1_p ind_q7 l=250p
-xll1n vdd col1_n ind_q7 l=250p
+xll1p vdd col1_p ind_q7 l=228p
+xll1n vdd col1_n ind_q7 l=228p
 
 * interstage
 xt2p col1_p in2_p vss line_q7 len=400u

@@ -60,9 +60,11 @@ def q4_collector(crossing_dbm):
     return {"xdut.xback.col2_p": (1.5, lambda level: 0.6 + slope * (level - crossing_dbm))}
 
 
+# col1_p idles at 1.0 V, so the clamp across the collectors stays 0.5 V under Q2N
 def q2_collector(crossing_dbm):
     slope = 0.05
-    return {"xdut.xfront.col1_n": (1.5, lambda level: 0.6 + slope * (level - crossing_dbm))}
+    return {"xdut.xfront.col1_n": (1.5, lambda level: 0.6 + slope * (level - crossing_dbm)),
+            "xdut.xfront.col1_p": (1.0, lambda level: 0.0)}
 
 
 def test_known_crossing_is_recovered(tmp_path, wrdata_writer):
@@ -80,7 +82,7 @@ def test_known_crossing_is_recovered(tmp_path, wrdata_writer):
 
     rows = (folder / "strong.csv").read_text().splitlines()
     assert rows[0] == "device,quantity,level_dbm,peak_v,limit_v,margin_v"
-    assert len(rows) == 1 + len(LEVELS) * (8 * 3 + 6 * 6)
+    assert len(rows) == 1 + len(LEVELS) * (10 * 3 + 6 * 6)
     assert "stage2.Q4P,vce,-20,1.6780,1.6,-0.0780" in rows
 
 
