@@ -109,17 +109,21 @@ def plot(results, intermod, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 4.2))
-    levels = np.linspace(-60, -10, 101)
+    levels = np.linspace(-60, -5, 111)
     for index, corner in enumerate(CORNERS):
         colour = f"C{index}"
         first, second = stages(results[corner])
         fundamental, third = model.output_powers_dbm(first, second, levels)
-        axes.plot(levels, fundamental, color=colour, lw=1.2, label=f"{corner}")
+        # the describing function holds only over the fitted steps, so past them the gain line runs on
+        fitted = levels <= max(results[corner]["levels_dbm"])
+        axes.plot(levels[fitted], fundamental[fitted], color=colour, lw=1.2, label=f"{corner}")
+        axes.plot(levels, levels + model.s21_db(first, second), color=colour, lw=0.6, ls=":")
         axes.plot(levels, third, color=colour, lw=1.2, ls="--")
         axes.plot(*single_tone_points(results[corner]), "o", color=colour, ms=4, mfc="none")
         rows = intermod[corner]
         axes.plot([row["input_dbm"] for row in rows], [row["im3_dbm"] for row in rows], "^", color=colour, ms=4)
     axes.plot([], [], "k-", lw=1.2, label="model, fundamental")
+    axes.plot([], [], "k:", lw=0.6, label="model, small-signal gain")
     axes.plot([], [], "k--", lw=1.2, label="model, third order")
     axes.plot([], [], "ko", ms=4, mfc="none", label="transistors, one tone")
     axes.plot([], [], "k^", ms=4, label="transistors, two tones")

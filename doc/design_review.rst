@@ -33,7 +33,7 @@ First review
      - A length chosen for -8 dB at typical gives -6.2 to -6.5 dB at the slow and fast corners.
      - risks s11
      - The sweep prints the worst in-band S11 at all four corners. At the chosen 1100 µm of the 75 Ω
-       line the worst on the extracted core is -9.7 dB at fast_cold.
+       line the worst on the extracted core is -9.9 dB at fast_cold.
      - row s11 at every corner; corner columns of build/backoff/backoff.csv
    * - R3
      - The output DC block straight into 50 Ω leaves about 92 Ω at col2, so segments sized for
@@ -100,8 +100,11 @@ First review
    * - R12
      - Stage 2 swept from 50 Ω gives a transducer gain, which misses the cascade by 4 to 8 dB.
      - blocks model_agreement
-     - The model will cut at the stage-2 input pins and use voltage gains. It is not built yet.
-     - pending keys model and aqunel:spec:model_agreement
+     - The model bench cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side, and
+       takes the voltage gains A1 and A2 there. Stage 2 is driven from the stage-1 output
+       impedance, held as a parallel R and C at 24 GHz. The model's Sdd21 is within 0.07 to 0.12 dB
+       of the transistors' at every corner on the extracted core.
+     - row model_agreement; ``make model``
    * - R13
      - The agc cell had no vss port for the rppd bulk.
      - blocks agc LVS
@@ -120,8 +123,15 @@ First review
    * - R16
      - The planted fault that moves a model figure reruns the model at four corners.
      - cost
-     - Accepted in the CI budget. It comes with the model.
-     - pending key fault_circuit_model
+     - The model's decks use the same aqunel_front and aqunel_back as the whole LNA, so a slip in
+       either moves the model and the transistors together, and the model's own row cannot catch
+       it (Lload2 at 30 pH leaves the agreement at 0.11 to 0.13 dB). The fault is aimed at the short
+       lna_sp bench instead. In a development run it took the model's stage-2 gain from -4.2 to -29.8 dB at tt. s21
+       fails at every corner (-6.8 to -2.8 dB). Only a slip in the wiring of aqunel itself reaches
+       the transistors alone. Stage 2 wired to vbias in place of vbias2 (development run before the
+       stage-1 clamp) moved the transistors' Sdd21 by 2.9 dB at tt and left the model, so
+       model_agreement would fail by 2.8 to 3.0 dB on it.
+     - fault stage2_load_30p in signoff/aqunel.toml
 
 Second review
 -------------
@@ -211,9 +221,10 @@ another run.
      - Class A at 1.75 mA into the L-match gives at most -6.8 dBm out, and Q4 reaches its 1.6 V
        vce_max near that swing.
      - risks compression targets, reliability
-     - Stage 2 runs at 2.1 mA per half and the gain was cut instead of only adding current. The
-       strong-tone run that sets the absolute maximum input is still to be made.
-     - rows compression_tt, compression; pending key strong_tone_run
+     - Stage 2 runs at 2.1 mA per half and the gain was cut instead of only adding current. In the
+       strong-input run Q4 levels off at 1.52 V of Vce at fast_cold, and it is stage 1 that reaches
+       the limit first (see the fourth review).
+     - rows compression_tt, compression; ``make strong``
    * - D5
      - The DC loss of Le1 (0.54 Ω) left stage 1 5% low (4.80 mA).
      - risks stage1_current
@@ -240,7 +251,7 @@ another run.
      - risks every row
      - ``make corners`` runs lna_sp, lna_noise and bias_loop on the extracted core at ff with
        85 °C and 1.71 V, ss with -40 °C and 1.89 V, and the transistors against the passives. Every
-       row holds there. The worst S11 is -9.95 dB (ff at 85 °C).
+       row holds there. The worst S11 is -10.2 dB (ss at 85 °C with best-case passives).
      - ``make corners`` (build/corners/table.md)
    * - Layout fault
      - A vss shield drawn under the stage-1 input DC blocks adds about 45 fF to each Q1 base.
@@ -248,3 +259,54 @@ another run.
      - Planted as a patch to layout/stage1.tcl. It passes DRC and LVS and costs about 1.2 dB of the
        stage-1 block gain, which the row stage1_gain catches.
      - fault stage1_base_shield in signoff/stage1.toml
+
+Fourth review: the model and the strong-input run
+-------------------------------------------------
+
+The Friis model, the strong-input run and the collector clamp that it led to were reviewed the same
+way. Figures are from ``signoff run signoff/aqunel.toml``, ``make model`` and ``make strong`` on the
+extracted core with the bias cell as its schematic, unless a line names a development run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - A 24 GHz tone took the stage-1 cascode Q2 past the 1.6 V vce_max of the npn13G2 card at
+       -17.2 dBm (fast_cold) and -14.4 dBm (slow_cold), below the -10 dBm that an absolute maximum
+       input should reach.
+     - reliability, datasheet
+     - Two antiparallel diode-connected npn13G2 (Nx=1) across the stage-1 collectors, drawn in the
+       stage-1 cell, with Lload1 retuned from 250 to 228 pH for their 10 fF. No device reaches its
+       limit up to 0 dBm at either corner. Q2 comes within 7 mV of it at 0 dBm at slow_cold. NF
+       and Sdd21 moved by under 0.15 dB.
+     - ``make strong``; rows nf, s21, compression_tt on the extracted core
+   * - M2
+     - The clamp raised the untrimmed gain imbalance from 0.67 to 0.98 dB (sigma of ten samples).
+     - report only
+     - Accepted for the 10 dB of input overload. Schematic development runs give 0.69 dB with the
+       clamp and 0.38 dB without it at the same Lload1.
+     - stretch row gain_imbalance
+   * - M3
+     - The model's IIP3 is -14.4 to -18.1 dBm against the -10 dBm stretch row.
+     - stretch
+     - None. Stage 1 alone gives -10.8 to -14.4 dBm and stage 2 adds about as much. About 6 dB
+       more in both would cost NF or the power margin (18.4 of 20 mW).
+     - stretch row iip3; pending key iip3_stretch
+   * - M4
+     - The five-step single-tone fit up to -25 dBm reads the intercept 0.8 to 2.2 dB under the
+       two-tone run, because its top steps take in compression.
+     - report only
+     - Kept, since it errs on the safe side. The datasheet gives both figures.
+     - ``make model`` (build/model/summary.md)
+   * - M5
+     - Stage 1 open at the stage-2 pins, without stage 2 on its bias lines, found no operating point
+       at slow_hot.
+     - blocks model_agreement
+     - The model's stage decks start from a nodeset on the bias lines.
+     - row model_agreement at every corner

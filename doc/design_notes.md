@@ -83,3 +83,23 @@ The first candidate for the planted layout fault was the stage-1 collectors rout
 ## AGC off-state capacitance
 
 The extracted agc presents 52.6 fF per side in the differential mode at typical (56.5 fF at slow_hot) and 24 fF in the common mode, against the 40 fF per side of the plan (development bench at 24 GHz, one side driven). The differential figure counts twice the coupling between col_p and col_n through the floating gates. Lload2 absorbs it, and the range row holds at 11.4 dB at slow_hot. Interleaving the drain and source stripes had first put 12.1 fF between col_p and col_n on Metal1. Each stripe now has its contacts and Metal1 only under its own bar, which takes that to 2.4 fF.
+
+## The model's stage-1 deck found no operating point at slow_hot
+
+The model bench drives stage 1 on its own, open at the stage-2 input pins, to read its output impedance, open gain and noise. Without stage 2 and its share of the bias lines, the operating point at slow_hot failed with NaN node voltages. The stage-1 and stage-2 decks of the model now start from a nodeset on vbias, vcas, vbias2 and the leg-2 nodes, as the stage-1 block bench does, and converge at every corner.
+
+## The stage-1 cascodes passed their Vce limit under a strong input
+
+The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns, fast_cold and slow_cold, extracted core) put Q2 over the 1.6 V vce_max of the npn13G2 card at -17.2 dBm (fast_cold) and -14.4 dBm (slow_cold). Q2 sits at 1.10 V of Vce at fast_cold, and the tuned Lload1 lets the collector crest rise above vdd by as much as the trough falls, even once Q2 saturates at the trough. Moving the DC point would buy only about 1.3 dB of input per 0.1 V, and vcas is shared with stage 2, whose -25 dBm compression would suffer.
+
+The stage-1 cell now carries two antiparallel diode-connected npn13G2 (Nx=1) across its collectors, drawn on the axis between the halves. They add 10.3 fF to each collector (extracted), which raised Sdd21 at tt from 20.9 to 22.5 dB with Lload1 left at 250 pH, so Lload1 went to 228 pH, where Sdd21 is 21.0 dB at tt again. With the clamp no device reaches its limit up to 0 dBm, the top of the run, at either corner. Q2 comes within 7 mV of it at 0 dBm at slow_cold, and the least margin at fast_cold is 59 mV (at -2 dBm). NF moved by under 0.01 dB and Sdd21 by under 0.15 dB at every corner, and the -25 dBm tone at tt now loses 0.78 dB.
+
+## The clamp raised the gain imbalance
+
+The untrimmed gain imbalance went from 0.67 to 0.98 dB (sigma of ten fixed-seed samples at tt, extracted) with the clamp. Development runs on the schematic at the same seeds give 0.69 dB with the clamp and 0.38 dB without it at the same 228 pH, and 0.41 dB without it at 250 pH, so the rise comes with the clamp diodes themselves. Each diode hangs its substrate junction on one collector only, so their mismatch loads the two halves unequally. The row is a report without a limit, and we kept the clamp for the 10 dB of input overload that it buys.
+
+## IIP3 stays 4 to 8 dB under its stretch target
+
+The model puts IIP3 at -14.4 dBm (slow_hot) to -18.1 dBm (slow_cold), against the -10 dBm stretch row. Stage 1 alone gives -10.8 to -14.4 dBm. Stage 2, referred to the input through the 17 to 21 dB of stage-1 voltage gain, contributes about as much. Both would need about 6 dB more, which means more emitter degeneration in stage 1 (NF) or more current in both stages (power, 18.4 of 20 mW at tt). The row gates nothing and stays listed in signoff/pending with its figures.
+
+The single-tone fit of the model reads the intercept low. Up to -25 dBm its five steps take in the start of compression, and the two-tone run of `make model` gives -15.1 dBm at tt against the model's -16.4 dBm. Fitting the whole LNA's tone steps at tt only up to -37.5 dBm (a development check on the same run) gives -15.1 dBm, the two-tone figure, where all five steps give -16.0 dBm.
