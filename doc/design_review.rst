@@ -289,7 +289,7 @@ extracted core with the bias cell as its schematic, unless a line names a develo
    * - M2
      - The clamp raised the untrimmed gain imbalance from 0.67 to 0.98 dB (sigma of ten samples).
      - report only
-     - Accepted for the 10 dB of input overload. Schematic development runs give 0.69 dB with the
+     - Accepted for the 14 dB or more of input overload. Schematic development runs give 0.69 dB with the
        clamp and 0.38 dB without it at the same Lload1.
      - stretch row gain_imbalance
    * - M3

@@ -96,7 +96,7 @@ The stage-1 cell now carries two antiparallel diode-connected npn13G2 (Nx=1) acr
 
 ## The clamp raised the gain imbalance
 
-The untrimmed gain imbalance went from 0.67 to 0.98 dB (sigma of ten fixed-seed samples at tt, extracted) with the clamp. Development runs on the schematic at the same seeds give 0.69 dB with the clamp and 0.38 dB without it at the same 228 pH, and 0.41 dB without it at 250 pH, so the rise comes with the clamp diodes themselves. Each diode hangs its substrate junction on one collector only, so their mismatch loads the two halves unequally. The row is a report without a limit, and we kept the clamp for the 10 dB of input overload that it buys.
+The untrimmed gain imbalance went from 0.67 to 0.98 dB (sigma of ten fixed-seed samples at tt, extracted) with the clamp. Development runs on the schematic at the same seeds give 0.69 dB with the clamp and 0.38 dB without it at the same 228 pH, and 0.41 dB without it at 250 pH, so the rise comes with the clamp diodes themselves. A likely cause, not separated by a run, is that each diode hangs its substrate junction on one collector only, so that their mismatch loads the two halves unequally. The row is a report without a limit, and we kept the clamp for the 14 dB or more of input overload that it buys (from -14.4 dBm at slow_cold to beyond 0 dBm).
 
 ## IIP3 stays 4 to 8 dB under its stretch target
 
