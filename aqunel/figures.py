@@ -87,6 +87,13 @@ def transmission_db(portset, to_port=2, from_port=1, mode="dd", frequency=CENTER
     return result
 
 
+def rejection_db(portset, frequency=CENTER):
+    """Common-mode rejection of one setting: |Sdd21| less |Scc21| in dB."""
+    return transmission_db(portset, mode="dd", frequency=frequency) - transmission_db(
+        portset, mode="cc", frequency=frequency
+    )
+
+
 def worst_transmission_db(portsets, to_port=1, from_port=2, mode="dd", frequency=CENTER):
     """Largest |S_to,from| in dB at one frequency over all settings (default: reverse isolation)."""
     best = None

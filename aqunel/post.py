@@ -53,9 +53,9 @@ bias_loop
 
 power_up
     ``terminals.txt``: scale ``time`` and the voltage of every net that a
-    transistor of :mod:`aqunel.powerup` touches. Prints the worst of each
-    quantity over the devices, the least margin to its limit, and writes
-    ``peaks.csv`` with every device's figures. ``vdd_current`` gives the
+    transistor of :mod:`aqunel.powerup` touches. Prints the largest of each
+    quantity over the devices and writes ``peaks.csv`` with every device's
+    figures. ``vdd_current`` gives the
     supply current at the end of the record, which shows the start-up.
 
 Any failure prints a message on stderr and exits with status 1.

@@ -23,8 +23,16 @@ xt1n rfin_n in1_n vss line_q7 z0=75 len={len1} q={q1}
 xs1 in1_p in1_n emit1_p emit1_n col1_p col1_n vbias vcas vdd vss stage1
 xle1p emit1_p vss ind_q7 l=25p
 xle1n emit1_n vss ind_q7 l=25p
-xll1p vdd col1_p ind_q7 l=228p
-xll1n vdd col1_n ind_q7 l=228p
+xll1p tap1 col1_p ind_q7 l=228p
+xll1n tap1 col1_n ind_q7 l=228p
+
+* load centre tap
+* The differential mode sees a virtual ground at tap1. The common mode sees each Lload1 in series
+* with twice the tap, whose 200 pH feed and 0.6 pF to vss are capacitive at 24 GHz and resonate
+* with Lload1 there, so the common mode finds a short at the collectors. The feed carries the
+* stage's DC, which never reaches the emitters, so the bias replicas stay as they are.
+xlt1 vdd tap1 ind_q7 l=200p
+xct1 tap1 vss cap_cmim w=20u l=20u m=1
 
 * interstage
 xt2p col1_p in2_p vss line_q7 len=400u
@@ -38,7 +46,11 @@ xs2 in2_p in2_n emit2_p emit2_n col2_p col2_n rfout_p rfout_n vbias2 vcas vdd vs
 * which comes off the lumped Le2.
 xle2p emit2_p vss ind_q7 l=24.2p
 xle2n emit2_n vss ind_q7 l=24.2p
-xll2p vdd col2_p ind_q7 l=300p
-xll2n vdd col2_n ind_q7 l=300p
+xll2p tap2 col2_p ind_q7 l=300p
+xll2n tap2 col2_n ind_q7 l=300p
+
+* load centre tap, tuned as tap1 against Lload2
+xlt2 vdd tap2 ind_q7 l=200p
+xct2 tap2 vss cap_cmim w=18.5u l=18.5u m=1
 xagc col2_p col2_n step1_n step2_n step3_n vdd vss agc
 .ends aqunel_back

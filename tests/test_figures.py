@@ -10,6 +10,7 @@ from aqunel import (
     load_settings,
     max_delta,
     min_k,
+    rejection_db,
     rollett,
     transmission_db,
     worst_reflection_db,
@@ -171,3 +172,10 @@ def test_off_grid_frequency_interpolates(build):
     between = transmission_db(portset, frequency=24.25e9)
     middle = (s21[index_of(24e9)] + s21[index_of(24.5e9)]) / 2
     assert between == pytest.approx(20 * math.log10(middle), abs=1e-6)
+
+
+@pytest.mark.parametrize("dd, cc", [(10.0, 0.5), (0.5, 10.0)])
+def test_rejection_is_dd_less_cc(build, dd, cc):
+    # only the 24 GHz point carries the gains, so a pick at another frequency would show
+    portset = build({"agc0": ({"s21": spike(dd, 24e9, 1.0)}, {"s21": spike(cc, 24e9, 1.0)})})["agc0"]
+    assert rejection_db(portset) == pytest.approx(20 * math.log10(dd / cc), abs=1e-6)
