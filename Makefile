@@ -73,9 +73,10 @@ backoff: netlist gds $(PYTHON_STAMP)
 	$(PYTHON) -m aqunel.backoff sweep build/backoff --lengths $(BACKOFF_LENGTHS)
 	cp build/backoff/backoff.png doc/backoff.png
 
-# the models configuration, the crossings and the power-up run, outside CI
+# every row at the sign-off corners and the crossings, the supply lead and the power-up run, outside CI;
+# the verdict and build/corners/spec/table.md are the table
 corners: netlist gds $(PYTHON_STAMP)
-	$(PYTHON) -m aqunel.corners build/corners --jobs $(JOBS)
+	signoff run corners/crossings.toml -j $(JOBS) --out build/corners
 
 # the Friis model at every corner, with two-tone points of the transistors, outside CI
 model: netlist gds $(PYTHON_STAMP)

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .corners import MODELS, ROOT, drawn_cells
+from .config import MODELS, ROOT, drawn_cells
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import band_mask, db, load_settings, rollett, value_at
 from .wrdata import DataError

@@ -158,6 +158,7 @@ def post_lna_sp(folder):
     lines.figure("k_min", k.value)
     lines.figure("delta_max", delta.value)
     lines.figure("agc_range_db", figures.agc_range_db(portsets))
+    lines.figure("cmrr_db", figures.rejection_db(top))
 
     # informative
     for setting in order:
@@ -315,22 +316,17 @@ def post_power_up(folder):
     lines = Lines()
     rows = peak_voltages(Path(folder) / "terminals.txt")
     with open(Path(folder) / "peaks.csv", "w") as stream:
-        stream.write("device,quantity,peak_v,limit_v,time_s\n")
+        stream.write("device,quantity,peak_v,time_s\n")
         for row in rows:
-            stream.write("{},{},{:.4f},{:.2f},{:.4g}\n".format(*row))
+            stream.write("{},{},{:.4f},{:.4g}\n".format(*row))
     for quantity in sorted({row[1] for row in rows}):
-        worst = max((row for row in rows if row[1] == quantity), key=lambda row: row[2] - row[3])
+        worst = max((row for row in rows if row[1] == quantity), key=lambda row: row[2])
         lines.figure(f"peak_{quantity}_v", worst[2])
-        lines.append(f"peak_{quantity}_v at {worst[0]}, limit {worst[3]:g} V, t = {worst[4] * 1e9:.0f} ns")
-    least = min(rows, key=lambda row: row[3] - row[2])
-    lines.figure("least_margin_v", least[3] - least[2])
-    lines.append(f"least_margin_v at {least[0]} {least[1]}")
-    lines.figure("over_limit_count", sum(row[2] > row[3] for row in rows))
+        lines.append(f"peak_{quantity}_v at {worst[0]}, t = {worst[3] * 1e9:.0f} ns")
     # start-up: the supply current at the end of the record
     table = read_wrdata(Path(folder) / "terminals.txt", scale="time")
     final = 1e3 * table.first_of(("vdd_current",), is_complex=False)[-1]
     lines.figure("final_supply_ma", final)
-    (Path(folder) / "final_supply_ma.txt").write_text(f"{final:.6g}\n")
     return lines
 
 

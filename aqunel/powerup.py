@@ -98,13 +98,13 @@ def terminal_voltages(table, table_devices=None):
 
 
 def peak_voltages(path):
-    """Worst |V| of each terminal pair of each device, with its limit: a list of rows."""
+    """Largest |V| of each terminal pair of each device and its time: a list of rows."""
     table = read_wrdata(path, scale="time")
     time = table.scale
     rows = []
-    for name, quantity, wave, limit in terminal_voltages(table):
+    for name, quantity, wave, _ in terminal_voltages(table):
         index = int(np.argmax(np.abs(wave)))
-        rows.append((name, quantity, float(abs(wave[index])), limit, float(time[index])))
+        rows.append((name, quantity, float(abs(wave[index])), float(time[index])))
     if not rows:
         raise DataError(f"{path}: no device voltages")
     return rows

@@ -10,7 +10,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .corners import MODELS, drawn_cells
+from .config import MODELS, drawn_cells
 from .report import build_report, run_folder, write_touchstone
 from .wrdata import DataError
 

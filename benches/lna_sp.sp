@@ -4,8 +4,11 @@ Aqunel lna_sp: single-ended four-port AC at each AGC setting
 .include $ROOT/spice/aqunel.spice
 
 * supply, reference and AGC pins
+* lvdd is the supply lead, raised to 1 nH in the crossings run
+.param lvdd=1p
 vdd vdd_source 0 {vdd}
-rdd vdd_source vdd 0.5
+ldd vdd_source vdd_lead {lvdd}
+rdd vdd_lead vdd 0.5
 iref vdd iref 250u
 rref vdd iref 1meg
 vstep1 step1_drive 0 {vdd}

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from aqunel import post
-from aqunel.corners import CornersError, power_up_peaks, write_table
-from aqunel.powerup import HBT_LIMITS, devices, peak_voltages
+from aqunel.powerup import devices, peak_voltages
 from aqunel.wrdata import DataError
 
 NETS = sorted({net for device in devices() for net in device.nets if net != "0"})
@@ -36,12 +35,14 @@ def test_worst_collector_is_found_either_way(tmp_path, wrdata_writer, first, sec
     rows = peak_voltages(folder / "terminals.txt")
     assert peaks_by(rows, "bias.Qcas", "vce")[2] == pytest.approx(first, abs=1e-6)
     assert peaks_by(rows, "bias.Qcopy", "vce")[2] == pytest.approx(second - 0.5, abs=1e-6)
-    assert peaks_by(rows, "bias.Qcas", "vce")[3] == HBT_LIMITS["vce"]
+    assert peaks_by(rows, "bias.Qcas", "vce")[3] == pytest.approx(1.05e-6, abs=0.06e-6)
 
     lines = post.post_power_up(folder)
     values = dict(line.split(" = ") for line in lines if " = " in line)
     assert float(values["peak_vce_v"]) == pytest.approx(max(first, second - 0.5), abs=1e-6)
-    assert float(values["over_limit_count"]) >= 1
+    assert "over_limit_count" not in values
+    worst = "bias.Qcas" if first > second - 0.5 else "bias.Qcopy"
+    assert f"peak_vce_v at {worst}," in "\n".join(lines)
     assert float(values["final_supply_ma"]) == pytest.approx(10.0)
 
 
@@ -51,25 +52,3 @@ def test_missing_net_fails(tmp_path, wrdata_writer):
     wrdata_writer(tmp_path / "terminals.txt", "time", time, columns)
     with pytest.raises(DataError, match="ncol"):
         peak_voltages(tmp_path / "terminals.txt")
-
-
-def test_power_up_table_takes_the_least_margin(tmp_path, wrdata_writer):
-    cases = {"fast_cold_ref_0.0_vdd_1.89": 1.9, "fast_cold_ref_1.0_vdd_1.89": 1.2,
-             "slow_cold_ref_0.0_vdd_1.89": 1.0, "slow_cold_ref_1.0_vdd_1.89": 1.5}
-    for case, peak in cases.items():
-        folder = write_case(tmp_path / "spec" / "power_up" / case, wrdata_writer,
-                            lambda time, peak=peak: {"xdut.xbias.ncol": np.full_like(time, peak)})
-        post.post_power_up(folder)
-    found = power_up_peaks(tmp_path)
-    write_table(tmp_path, [], found)
-    table = (tmp_path / "table.md").read_text()
-    # ncol is also the source of the vcas diode, whose source-to-bulk limit is 1.6 V as well
-    assert "| fast_cold_ref_0.0_vdd_1.89 | 10.00 | -0.300 | bias.Qcas vce | bias.Qcas vce 1.90 V, bias.Mcas vsb 1.90 V |" in table
-    assert "| slow_cold_ref_0.0_vdd_1.89 | 10.00 | 0.600 | bias.Qcas vce | none |" in table
-
-
-def test_power_up_table_needs_every_case(tmp_path, wrdata_writer):
-    folder = write_case(tmp_path / "spec" / "power_up" / "fast_cold_ref_0.0_vdd_1.89", wrdata_writer, lambda time: {})
-    post.post_power_up(folder)
-    with pytest.raises(CornersError, match="1 power-up cases found"):
-        power_up_peaks(tmp_path)
