@@ -5,6 +5,9 @@ snap internal
 drc off
 file mkdir build/layout
 cd build/layout
+
+# Remove the last build's agc.mag first, or load reads it and the new drawing is painted over the old.
+file delete -force agc.mag
 load agc -silent
 
 proc rect {layer x1 y1 x2 y2} {
