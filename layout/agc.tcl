@@ -95,17 +95,25 @@ foreach side {-1 1} {
 }
 
 # crossover
-# Each lower bar climbs at the axis and runs over the other half to the far edge: col_n on Metal3, col_p on Metal4.
+# Each lower bar climbs at the axis and runs over the other half to the far edge. Both runs change layer
+# halfway along their whole length, climbs included, col_n from Metal3 to Metal4 and col_p the other way,
+# so each carries the same length of either metal.
 set lower_y [expr {([lindex $lower_bar 0] + [lindex $lower_bar 1]) / 2.0}]
 set upper_y [expr {([lindex $upper_bar 0] + [lindex $upper_bar 1]) / 2.0}]
+set band_y [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+set middle [expr {($edge - $cross - ($upper_y - $lower_y)) / 2.0}]
 via cross_n metal2 metal3 -$cross $lower_y
 via cross_p metal2 metal4 $cross $lower_y
 rect metal3 [expr {-$cross - 0.15}] $lower_y [expr {-$cross + 0.15}] [lindex $band 1]
 rect metal4 [expr {$cross - 0.15}] $lower_y [expr {$cross + 0.15}] [lindex $band 1]
-rect metal3 [expr {-$cross - 0.15}] [lindex $band 0] [expr {$edge + 0.15}] [lindex $band 1]
-rect metal4 [expr {-$edge - 0.15}] [lindex $band 0] [expr {$cross + 0.15}] [lindex $band 1]
-rect metal3 [expr {$edge - 0.15}] $upper_y [expr {$edge + 0.15}] [lindex $band 1]
-rect metal4 [expr {-$edge - 0.15}] $upper_y [expr {-$edge + 0.15}] [lindex $band 1]
+rect metal3 [expr {-$cross - 0.15}] [lindex $band 0] $middle [lindex $band 1]
+rect metal4 -$middle [lindex $band 0] [expr {$cross + 0.15}] [lindex $band 1]
+via swap_n metal3 metal4 $middle $band_y
+via swap_p metal3 metal4 -$middle $band_y
+rect metal4 $middle [lindex $band 0] [expr {$edge + 0.15}] [lindex $band 1]
+rect metal3 [expr {-$edge - 0.15}] [lindex $band 0] -$middle [lindex $band 1]
+rect metal4 [expr {$edge - 0.15}] $upper_y [expr {$edge + 0.15}] [lindex $band 1]
+rect metal3 [expr {-$edge - 0.15}] $upper_y [expr {-$edge + 0.15}] [lindex $band 1]
 
 # TopMetal2 ports
 via edge_p metal2 metal7 -$edge $upper_y
