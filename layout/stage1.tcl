@@ -36,6 +36,19 @@ proc stack {low high u1 y1 u2 y2} {
     }
 }
 
+# Substrate tap of Activ and pSD under Metal1, with one row of Cont down its middle
+proc tap {u1 y1 u2 y2} {
+    rect metal1 $u1 $y1 $u2 $y2
+    rect psd $u1 $y1 $u2 $y2
+    if {$u2 - $u1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2}]
+        rect psc [expr {$u1 + 0.17}] [expr {$middle - 0.08}] [expr {$u2 - 0.17}] [expr {$middle + 0.08}]
+    } else {
+        set middle [expr {($u1 + $u2) / 2}]
+        rect psc [expr {$middle - 0.08}] [expr {$y1 + 0.17}] [expr {$middle + 0.08}] [expr {$y2 - 0.17}]
+    }
+}
+
 proc place {cell u y {orient 0}} {
     global side
     if {$side < 0} {
@@ -147,6 +160,27 @@ proc draw_half {} {
     # dcp: CCP bottom plate over to the inner head of RDP
     rect metal5 53.2 46.0 58.7 56.0
     stack 2 5 57.4 46.0 58.7 56.0
+
+    # Q1 and Q2 ring taps
+    # The kit's npn13G2 draws its substrate ring without a contact. The Q1 ring is left bare along
+    # its base bar, to keep vss Metal1 off the base.
+    tap 31.85 22.0 32.35 23.58
+    tap 54.3 16.87 54.8 23.58
+    tap 31.85 25.07 32.35 31.78
+    tap 54.3 28.65 54.8 31.78
+
+    # taps over to the RDP guard ring, the outer ones round the top of Q2
+    rect metal1 31.85 23.58 32.35 25.07
+    rect metal1 31.85 31.78 32.35 34.5
+    rect metal1 31.85 34.0 57.76 34.5
+    rect metal1 54.8 20.5 57.76 23.0
+    rect metal1 54.8 29.0 57.76 31.0
+
+    # clamp ring taps, down to the vss plane
+    tap 93.95 27.37 100.25 27.87
+    tap 93.95 27.87 94.45 34.08
+    tap 99.75 27.87 100.25 34.08
+    stack 1 5 92.9 27.4 93.95 34.0
 
     # vss: RDP outer head and guard ring, down to the decoupling bottom plates
     rect metal1 59.5 5.0 60.3 63.0
