@@ -9,8 +9,9 @@ The series resistor from vcas keeps the two halves apart.} -1400 -350 0 0 0.3 0.
 T {cascode base decoupling, 0.6 pF + 3.3 ohm
 Do not raise the damping resistor.
 More series R makes the cascode unstable.} -1400 -190 0 0 0.3 0.3 {}
-T {input DC block, 1.0 pF
-At 24 GHz it is -j6.6 ohm, small next to the 27 - j78 ohm base.} -1400 200 0 0 0.3 0.3 {}
+T {input DC block, 0.7 pF
+At 24 GHz it is -j9.5 ohm, small next to the 27 - j78 ohm base.
+A smaller block raises the input Q and costs NF.} -1400 200 0 0 0.3 0.3 {}
 T {base feed 5.0 k
 Same Ib*R as the 50 k feed of the reference design,
 which has one tenth of the emitters.} -1400 290 0 0 0.3 0.3 {}
@@ -79,14 +80,14 @@ C {iopin.sym} -1560 -150 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} -200 -60 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/cap_cmim.sym} -440 -160 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -440 120 0 0 {name=CBP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -440 120 0 0 {name=CBP model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -700 -250 0 1 {name=RCP w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -90 0 1 {name=RDP w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 120 0 1 {name=RFP w=0.5e-6 l=9.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 200 -60 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/cap_cmim.sym} 440 -160 0 1 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 120 0 1 {name=CBN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 120 0 1 {name=CBN model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RCN w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RDN w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RFN w=0.5e-6 l=9.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

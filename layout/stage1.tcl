@@ -49,6 +49,14 @@ proc tap {u1 y1 u2 y2} {
     }
 }
 
+# The sides stop short of the top and bottom, so no two Cont rows meet in a corner.
+proc ring {u1 y1 u2 y2} {
+    tap $u1 $y1 $u2 [expr {$y1 + 0.5}]
+    tap $u1 [expr {$y2 - 0.5}] $u2 $y2
+    tap $u1 [expr {$y1 + 0.5}] [expr {$u1 + 0.5}] [expr {$y2 - 0.5}]
+    tap [expr {$u2 - 0.5}] [expr {$y1 + 0.5}] $u2 [expr {$y2 - 0.5}]
+}
+
 proc place {cell u y {orient 0}} {
     global side
     if {$side < 0} {
@@ -81,7 +89,7 @@ set diode npn13G2_nx1
 set rfeed [generate rppd {w 0.5 l 9.44 bar 0}]
 set rcas [generate rppd {w 2 l 1 bar 0}]
 set rdamp [generate rppd {w 60 l 0.5 bar 0}]
-set cblock [generate cap_cmim {w 26 l 26}]
+set cblock [generate cap_cmim {w 21.55 l 21.55}]
 set ccas [generate cap_cmim {w 20 l 20}]
 set cdec [generate cap_cmim {w 30 l 30}]
 
@@ -91,7 +99,7 @@ proc draw_half {} {
     # Q1 below, Q2 above, same orientation
     place $npn 35.0 20.0
     place $npn 35.0 28.2
-    place $cblock 16.6 15.1
+    place $cblock 17.625 15.1
     place $rfeed 32.0 9.5
     place $ccas 42.6 46.5
     place $rcas 54.6 61.0
@@ -100,14 +108,19 @@ proc draw_half {} {
     place $cdec 77.6 49.5
 
     # in: CBP top plate out to the edge on TopMetal2
-    rect metal6 0.3 12.1 3.8 18.1
+    rect metal6 0.3 12.1 7.3 18.1
     stack 6 7 0.0 12.1 3.6 18.1
+
+    # CBP tap ring
+    # The substrate under the bottom plate is lossy at 24 GHz, so the plate gets a tap ring of its own.
+    ring 4.75 2.225 30.5 27.975
+    rect metal1 30.5 22.0 31.85 23.58
 
     # base: Q1 base bar widened on Metal1, then down from the CBP bottom plate
     rect metal1 33.6 18.2 52.625 18.98
-    stack 1 5 30.4 17.2 33.6 20.2
-    rect metal5 30.0 17.2 30.4 20.2
-    rect metal2 31.82 14.3 32.18 17.2
+    rect metal5 28.8 17.6 33.8 21.8
+    stack 1 5 30.7 17.6 33.8 21.8
+    rect metal2 31.82 14.3 32.18 17.6
 
     # emitter: Q1 emitter bar up to a TopMetal2 landing
     stack 2 5 34.075 19.215 52.575 20.77
