@@ -116,10 +116,13 @@ proc draw_half {} {
     ring 4.75 2.225 30.5 27.975
     rect metal1 30.5 22.0 31.85 23.58
 
-    # base: Q1 base bar widened on Metal1, then down from the CBP bottom plate
-    rect metal1 33.6 18.2 52.625 18.98
+    # base: down from the CBP bottom plate, Q1 base bar widened on Metal1 and strapped on Metal2
+    # The strap runs below the bar rather than over it, to keep it away from the emitter stack.
     rect metal5 28.8 17.6 33.8 21.8
     stack 1 5 30.7 17.6 33.8 21.8
+    rect metal1 33.6 17.6 52.625 18.98
+    rect metal2 33.6 16.6 52.625 17.9
+    rect via1 33.7 17.65 52.525 17.85
     rect metal2 31.82 14.3 32.18 17.6
 
     # emitter: Q1 emitter bar up to a TopMetal2 landing
@@ -161,8 +164,8 @@ proc draw_half {} {
     rect metal$cross 96.85 30.7 105.15 31.1
     rect metal$cross 104.65 30.7 105.15 33.0
 
-    # cas: Q2 base bar out to the inner side, to CCP and RCP
-    rect metal1 52.625 26.94 53.4 27.18
+    # cas: Q2 base bar widened on Metal1, out to the inner side, to CCP and RCP
+    rect metal1 34.025 26.2 53.4 27.18
     rect metal1 53.0 25.9 55.6 28.4
     rect via1 53.1 26.0 55.5 28.3
     rect metal2 53.0 25.9 55.6 43.0
