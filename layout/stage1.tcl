@@ -100,7 +100,7 @@ proc draw_half {} {
     place $npn 35.0 20.0
     place $npn 35.0 28.2
     place $cblock 17.625 15.1
-    place $rfeed 32.0 9.5
+    place $rfeed 55.4 9.5
     place $ccas 42.6 46.5
     place $rcas 54.6 61.0
     place $rdamp 59.0 34.0 90
@@ -121,15 +121,15 @@ proc draw_half {} {
     rect metal5 28.8 17.6 33.8 21.8
     stack 1 5 30.7 17.6 33.8 21.8
     rect metal1 33.6 17.6 52.625 18.98
-    rect metal2 33.6 16.6 52.625 17.9
+    rect metal2 33.6 16.6 55.58 17.9
     rect via1 33.7 17.65 52.525 17.85
-    rect metal2 31.82 14.3 32.18 17.6
+    rect metal2 55.22 14.3 55.58 17.9
 
-    # emitter: Q1 emitter bar up to a TopMetal2 landing
+    # emitter: Q1 emitter bar up to TopMetal2, and down to the bottom edge
     stack 2 5 34.075 19.215 52.575 20.77
     rect metal6 33.9 18.99 52.7 21.0
     rect via5 34.3 19.4 52.3 20.6
-    rect metal7 33.9 18.99 52.7 21.0
+    rect metal7 33.9 0.0 52.7 21.0
     rect via6 34.0 19.05 52.6 20.95
 
     # mid: Q1 collector bar to the Q2 emitter on one Metal2 plate
@@ -179,7 +179,7 @@ proc draw_half {} {
 
     # Q1 and Q2 ring taps
     # The kit's npn13G2 draws its substrate ring without a contact. The Q1 ring is left bare along
-    # its base bar, to keep vss Metal1 off the base.
+    # its base bar, to keep vss Metal1 off the base and out from under the emitter lead.
     tap 31.85 22.0 32.35 23.58
     tap 54.3 16.87 54.8 23.58
     tap 31.85 25.07 32.35 31.78
@@ -191,6 +191,7 @@ proc draw_half {} {
     rect metal1 31.85 34.0 57.76 34.5
     rect metal1 54.8 20.5 57.76 23.0
     rect metal1 54.8 29.0 57.76 31.0
+    rect metal1 56.2 8.5 57.76 10.5
 
     # clamp ring taps, down to the vss plane
     tap 93.95 27.37 100.25 27.87
@@ -207,19 +208,16 @@ proc draw_half {} {
     rect metal5 93.6 0.0 $::half 26.0
     rect metal5 93.6 38.0 $::half 65.1
     rect metal1 56.0 60.0 57.84 62.0
-    rect metal1 31.1 2.2 60.3 3.2
-    rect metal1 31.1 3.2 31.4 3.87
-    rect metal1 57.6 3.2 60.4 3.6
 
     # vdd: decoupling top plates joined at the axis
     rect metal6 92.0 2.1 93.8 64.9
     rect metal6 93.8 2.1 $::half 26.0
     rect metal6 93.8 38.0 $::half 64.9
 
-    # vbias rail along the bottom edge
-    rect metal2 31.4 0.3 32.6 4.7
-    stack 2 3 31.4 0.3 32.6 1.8
-    rect metal3 31.4 0.3 $::half 1.8
+    # vbias rail along the bottom edge, clear of the emitter lead
+    rect metal2 54.8 0.3 56.0 4.7
+    stack 2 3 54.8 0.3 56.0 1.8
+    rect metal3 54.8 0.3 $::half 1.8
 
     # vcas rail along the top edge
     rect metal2 54.0 61.6 55.2 65.7
@@ -239,11 +237,11 @@ stack 6 7 [expr {$half - 1.6}] 38.0 [expr {$half + 1.6}] 64.9
 
 # ports, in the schematic's order
 port_label in_p metal7 1.0 15.0 1
-port_label emit_p metal7 43.3 20.0 3
+port_label emit_p metal7 43.3 1.0 3
 port_label col_p metal7 1.0 31.4 5
 set side -1
 port_label in_n metal7 1.0 15.0 2
-port_label emit_n metal7 43.3 20.0 4
+port_label emit_n metal7 43.3 1.0 4
 port_label col_n metal7 1.0 31.4 6
 port_label vbias metal3 $half 1.0 7
 port_label vcas metal3 $half 65.0 8
