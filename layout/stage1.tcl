@@ -36,6 +36,27 @@ proc stack {low high u1 y1 u2 y2} {
     }
 }
 
+# Substrate tap of Activ and pSD under Metal1, with one row of Cont down its middle
+proc tap {u1 y1 u2 y2} {
+    rect metal1 $u1 $y1 $u2 $y2
+    rect psd $u1 $y1 $u2 $y2
+    if {$u2 - $u1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2}]
+        rect psc [expr {$u1 + 0.17}] [expr {$middle - 0.08}] [expr {$u2 - 0.17}] [expr {$middle + 0.08}]
+    } else {
+        set middle [expr {($u1 + $u2) / 2}]
+        rect psc [expr {$middle - 0.08}] [expr {$y1 + 0.17}] [expr {$middle + 0.08}] [expr {$y2 - 0.17}]
+    }
+}
+
+# The sides stop short of the top and bottom, so no two Cont rows meet in a corner.
+proc ring {u1 y1 u2 y2} {
+    tap $u1 $y1 $u2 [expr {$y1 + 0.5}]
+    tap $u1 [expr {$y2 - 0.5}] $u2 $y2
+    tap $u1 [expr {$y1 + 0.5}] [expr {$u1 + 0.5}] [expr {$y2 - 0.5}]
+    tap [expr {$u2 - 0.5}] [expr {$y1 + 0.5}] $u2 [expr {$y2 - 0.5}]
+}
+
 proc place {cell u y {orient 0}} {
     global side
     if {$side < 0} {
@@ -68,7 +89,7 @@ set diode npn13G2_nx1
 set rfeed [generate rppd {w 0.5 l 9.44 bar 0}]
 set rcas [generate rppd {w 2 l 1 bar 0}]
 set rdamp [generate rppd {w 60 l 0.5 bar 0}]
-set cblock [generate cap_cmim {w 26 l 26}]
+set cblock [generate cap_cmim {w 21.55 l 21.55}]
 set ccas [generate cap_cmim {w 20 l 20}]
 set cdec [generate cap_cmim {w 30 l 30}]
 
@@ -78,8 +99,8 @@ proc draw_half {} {
     # Q1 below, Q2 above, same orientation
     place $npn 35.0 20.0
     place $npn 35.0 28.2
-    place $cblock 16.6 15.1
-    place $rfeed 32.0 9.5
+    place $cblock 17.625 15.1
+    place $rfeed 55.4 9.5
     place $ccas 42.6 46.5
     place $rcas 54.6 61.0
     place $rdamp 59.0 34.0 90
@@ -87,20 +108,28 @@ proc draw_half {} {
     place $cdec 77.6 49.5
 
     # in: CBP top plate out to the edge on TopMetal2
-    rect metal6 0.3 12.1 3.8 18.1
+    rect metal6 0.3 12.1 7.3 18.1
     stack 6 7 0.0 12.1 3.6 18.1
 
-    # base: Q1 base bar widened on Metal1, then down from the CBP bottom plate
-    rect metal1 33.6 18.2 52.625 18.98
-    stack 1 5 30.4 17.2 33.6 20.2
-    rect metal5 30.0 17.2 30.4 20.2
-    rect metal2 31.82 14.3 32.18 17.2
+    # CBP tap ring
+    # The substrate under the bottom plate is lossy at 24 GHz, so the plate gets a tap ring of its own.
+    ring 4.75 2.225 30.5 27.975
+    rect metal1 30.5 22.0 31.85 23.58
 
-    # emitter: Q1 emitter bar up to a TopMetal2 landing
+    # base: down from the CBP bottom plate, Q1 base bar widened on Metal1 and strapped on Metal2
+    # The strap runs below the bar rather than over it, to keep it away from the emitter stack.
+    rect metal5 28.8 17.6 33.8 21.8
+    stack 1 5 30.7 17.6 33.8 21.8
+    rect metal1 33.6 17.6 52.625 18.98
+    rect metal2 33.6 16.6 55.58 17.9
+    rect via1 33.7 17.65 52.525 17.85
+    rect metal2 55.22 14.3 55.58 17.9
+
+    # emitter: Q1 emitter bar up to TopMetal2, and down to the bottom edge
     stack 2 5 34.075 19.215 52.575 20.77
     rect metal6 33.9 18.99 52.7 21.0
     rect via5 34.3 19.4 52.3 20.6
-    rect metal7 33.9 18.99 52.7 21.0
+    rect metal7 33.9 0.0 52.7 21.0
     rect via6 34.0 19.05 52.6 20.95
 
     # mid: Q1 collector bar to the Q2 emitter on one Metal2 plate
@@ -135,8 +164,8 @@ proc draw_half {} {
     rect metal$cross 96.85 30.7 105.15 31.1
     rect metal$cross 104.65 30.7 105.15 33.0
 
-    # cas: Q2 base bar out to the inner side, to CCP and RCP
-    rect metal1 52.625 26.94 53.4 27.18
+    # cas: Q2 base bar widened on Metal1, out to the inner side, to CCP and RCP
+    rect metal1 34.025 26.2 53.4 27.18
     rect metal1 53.0 25.9 55.6 28.4
     rect via1 53.1 26.0 55.5 28.3
     rect metal2 53.0 25.9 55.6 43.0
@@ -148,6 +177,28 @@ proc draw_half {} {
     rect metal5 53.2 46.0 58.7 56.0
     stack 2 5 57.4 46.0 58.7 56.0
 
+    # Q1 and Q2 ring taps
+    # The kit's npn13G2 draws its substrate ring without a contact. The Q1 ring is left bare along
+    # its base bar, to keep vss Metal1 off the base and out from under the emitter lead.
+    tap 31.85 22.0 32.35 23.58
+    tap 54.3 16.87 54.8 23.58
+    tap 31.85 25.07 32.35 31.78
+    tap 54.3 28.65 54.8 31.78
+
+    # taps over to the RDP guard ring, the outer ones round the top of Q2
+    rect metal1 31.85 23.58 32.35 25.07
+    rect metal1 31.85 31.78 32.35 34.5
+    rect metal1 31.85 34.0 57.76 34.5
+    rect metal1 54.8 20.5 57.76 23.0
+    rect metal1 54.8 29.0 57.76 31.0
+    rect metal1 56.2 8.5 57.76 10.5
+
+    # clamp ring taps, down to the vss plane
+    tap 93.95 27.37 100.25 27.87
+    tap 93.95 27.87 94.45 34.08
+    tap 99.75 27.87 100.25 34.08
+    stack 1 5 92.9 27.4 93.95 34.0
+
     # vss: RDP outer head and guard ring, down to the decoupling bottom plates
     rect metal1 59.5 5.0 60.3 63.0
     rect metal1 59.5 6.0 61.5 62.0
@@ -157,19 +208,16 @@ proc draw_half {} {
     rect metal5 93.6 0.0 $::half 26.0
     rect metal5 93.6 38.0 $::half 65.1
     rect metal1 56.0 60.0 57.84 62.0
-    rect metal1 31.1 2.2 60.3 3.2
-    rect metal1 31.1 3.2 31.4 3.87
-    rect metal1 57.6 3.2 60.4 3.6
 
     # vdd: decoupling top plates joined at the axis
     rect metal6 92.0 2.1 93.8 64.9
     rect metal6 93.8 2.1 $::half 26.0
     rect metal6 93.8 38.0 $::half 64.9
 
-    # vbias rail along the bottom edge
-    rect metal2 31.4 0.3 32.6 4.7
-    stack 2 3 31.4 0.3 32.6 1.8
-    rect metal3 31.4 0.3 $::half 1.8
+    # vbias rail along the bottom edge, clear of the emitter lead
+    rect metal2 54.8 0.3 56.0 4.7
+    stack 2 3 54.8 0.3 56.0 1.8
+    rect metal3 54.8 0.3 $::half 1.8
 
     # vcas rail along the top edge
     rect metal2 54.0 61.6 55.2 65.7
@@ -189,11 +237,11 @@ stack 6 7 [expr {$half - 1.6}] 38.0 [expr {$half + 1.6}] 64.9
 
 # ports, in the schematic's order
 port_label in_p metal7 1.0 15.0 1
-port_label emit_p metal7 43.3 20.0 3
+port_label emit_p metal7 43.3 1.0 3
 port_label col_p metal7 1.0 31.4 5
 set side -1
 port_label in_n metal7 1.0 15.0 2
-port_label emit_n metal7 43.3 20.0 4
+port_label emit_n metal7 43.3 1.0 4
 port_label col_n metal7 1.0 31.4 6
 port_label vbias metal3 $half 1.0 7
 port_label vcas metal3 $half 65.0 8
