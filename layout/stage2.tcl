@@ -12,10 +12,15 @@ proc mirror {x1 x2} {
     return [list [expr {2 * $axis - $x2}] [expr {2 * $axis - $x1}]]
 }
 
-# TopVia1 is drawn 0.32 inside its box, since Magic's via5 leaves TopMetal1 short of TV1.d
+# Vias are drawn inside their box, since Magic puts cuts on a grid as close as 5 nm to the edge of
+# the via area. TopVia1 is set in by 0.32 for TV1.d, and Via1 to Via4 by 0.05 for the endcap rules.
 proc single {layers x1 y1 x2 y2} {
     foreach layer $layers {
-        set inset [expr {$layer eq "via5" ? 0.32 : 0}]
+        switch -glob $layer {
+            via5 {set inset 0.32}
+            via[1-4] {set inset 0.05}
+            default {set inset 0}
+        }
         box [expr {$x1 + $inset}]um [expr {$y1 + $inset}]um [expr {$x2 - $inset}]um [expr {$y2 - $inset}]um
         paint $layer
     }
