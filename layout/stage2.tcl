@@ -78,18 +78,18 @@ set m1to5 {m1 m2 m3 m4 m5 via1 via2 via3 via4}
 set m2to6 {m2 m3 m4 m5 m6 via2 via3 via4 via5}
 
 # devices
-set xq 29.05
-set q3y 7.4
-set q4y 14.51
+set xq 42.55
+set q3y 0.9
+set q4y [expr {$q3y + 7.11}]
 npn Q3 $xq $q3y
 npn Q4 $xq $q4y
-device RE sg13g2::rppd {w 6 l 1.35 bar 0} [expr {$xq + 1.53}] 0
-device RF sg13g2::rppd {w 0.5 l 13.52 bar 0} 43.8 3.0
-device RC sg13g2::rppd {w 2 l 1 bar 0} 46.6 14.6
+device RE sg13g2::rppd {w 6 l 1.35 bar 0} [expr {$xq + 1.53}] [expr {$q3y - 7.4}]
+device RF sg13g2::rppd {w 0.5 l 13.52 bar 0} 12.02 -1.87
+device RC sg13g2::rppd {w 2 l 1 bar 0} 30.72 19.72
 device RD sg13g2::rppd {w 60 l 0.5 bar 0} [expr {$axis - 63.04}] 32.6
-device CB sg13g2::cap_cmim {w 20 l 20} 3.0 -6.5
-device CO sg13g2::cap_cmim {w 8 l 8} 30.0 19.6
-device CC sg13g2::cap_cmim {w 20 l 20} 51.0 2.0
+device CB sg13g2::cap_cmim {w 20 l 20} 14.6 -6.5
+device CO sg13g2::cap_cmim {w 8 l 8} 59.5 2.6
+device CC sg13g2::cap_cmim {w 20 l 20} 36.9 12.6
 foreach {name x} {CD1 9.1 CD2 41.3 CD3 74.5 CD4 106.7} {
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w 30 l 30
@@ -99,52 +99,68 @@ foreach {name x} {CD1 9.1 CD2 41.3 CD3 74.5 CD4 106.7} {
 }
 
 # emitter lead to the degeneration resistor
-rect m2 [expr {$xq + 2.62}] 2.855 [expr {$xq + 8.48}] 6.7
+rect m2 [expr {$xq + 2.62}] [expr {$q3y - 4.545}] [expr {$xq + 8.48}] [expr {$q3y - 0.7}]
 
-# base strap and DC block
-rect m1 [expr {$xq - 0.975}] 5.3 42.4 6.38
-rect m1 25.3 5.3 [expr {$xq - 0.975}] 6.38
-rect $m1to5 24.0 5.2 25.5 6.6
-rect {m1 m2 via1} 41.4 5.3 42.4 6.38
-rect m2 41.4 4.0 42.4 6.38
-rect m2 41.4 4.0 45.3 4.42
+# base bar, fed at both ends from the DC block
+# A via cut is about 9 ohm, so the bottom plate reaches Metal1 through wide stacks. The one beside the
+# ring has about 50 cuts a level, and the one at the far end about 20, over a Metal5 strap that clears
+# the emitter lead.
+rect $m1to5 36.1 [expr {$q3y - 3.4}] 39.2 [expr {$q3y + 0.6}]
+rect m5 35.6 [expr {$q3y - 3.4}] 36.1 [expr {$q3y + 0.6}]
+rect m1 39.2 [expr {$q3y - 2.1}] 41.4 [expr {$q3y + 0.4}]
+rect m1 41.4 [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.02}]
+rect $m1to5 [expr {$xq + 8.95}] [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
+rect m5 39.2 [expr {$q3y - 2.4}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
+
+# base feed on the far side of the DC block
+rect m2 13.11 [expr {$q3y - 1.745}] 15.8 [expr {$q3y - 1.375}]
+rect {m2 m3 m4 m5 via2 via3 via4} 14.8 [expr {$q3y - 2.1}] 15.8 [expr {$q3y - 0.7}]
 
 # Q3 collector to Q4 emitter
-rect m1 [expr {$xq - 0.925}] 8.42 [expr {$xq + 12.025}] 9.7
-rect {m1 m2 via1} [expr {$xq - 0.8}] 9.1 [expr {$xq + 11.9}] 9.7
-rect m2 [expr {$xq - 0.925}] 9.1 [expr {$xq + 12.025}] 15.28
+rect m1 [expr {$xq - 0.925}] [expr {$q3y + 1.02}] [expr {$xq + 12.025}] [expr {$q3y + 2.3}]
+rect {m1 m2 via1} [expr {$xq - 0.8}] [expr {$q3y + 1.7}] [expr {$xq + 11.9}] [expr {$q3y + 2.3}]
+rect m2 [expr {$xq - 0.925}] [expr {$q3y + 1.7}] [expr {$xq + 12.025}] [expr {$q4y + 0.77}]
 
-# cascode base, its decoupling and feed
-rect m1 [expr {$xq - 0.975}] 12.4 42.4 13.49
-rect {m1 m2 via1} 41.4 12.4 42.4 13.49
-rect m2 41.4 12.4 48.7 13.49
-rect $m2to6 46.7 11.9 48.7 13.9
-rect m6 46.7 11.9 52.2 13.9
-rect m2 47.69 13.5 48.7 16.0
+# cascode base bar, fed like the base from the decoupling capacitor
+rect $m1to5 36.65 [expr {$q4y - 3.0}] 39.2 [expr {$q4y + 4.0}]
+rect {m5 m6 via5} 37.2 [expr {$q4y - 3.0}] 39.2 [expr {$q4y + 4.0}]
+rect m6 37.2 [expr {$q4y + 4.0}] 39.2 15.0
+rect m1 39.2 [expr {$q4y - 2.41}] 41.4 [expr {$q4y - 0.21}]
+rect m1 41.4 [expr {$q4y - 2.11}] [expr {$xq + 12.075}] [expr {$q4y - 1.02}]
 
-# collector up to the output capacitor
-rect m1 [expr {$xq - 0.925}] 15.53 [expr {$xq + 12.025}] 18.0
-rect [concat $m1to5 m6 via5] [expr {$xq - 0.8}] 16.2 [expr {$xq + 11.9}] 18.0
-rect m6 30.8 16.2 38.4 20.6
+# cascode base feed
+rect $m2to6 32.7 19.1 34.7 21.1
+rect m6 32.7 19.1 38.3 21.1
 
-# RF pins at the outer edge
-rect m6 0 8.2 4.0 11.2
-rect {m6 m7 via6} 0.2 8.5 2.6 10.9
+# collector to the output capacitor and the col port on the axis side
+rect m1 [expr {$xq - 0.925}] [expr {$q4y + 1.02}] [expr {$xq + 12.025}] [expr {$q4y + 2.3}]
+rect {m1 m2 m3 via1 via2} [expr {$xq - 0.8}] [expr {$q4y + 1.7}] [expr {$xq + 11.9}] [expr {$q4y + 2.3}]
+rect {m2 m3} [expr {$xq - 0.8}] [expr {$q4y + 1.7}] 59.0 [expr {$q4y + 2.9}]
+rect {m2 m3 m4 m5 m6 via2 via3 via4 via5} 57.0 [expr {$q4y + 1.7}] 59.0 [expr {$q4y + 3.7}]
+rect m6 57.0 8.0 61.0 [expr {$q4y + 3.7}]
+rect {m7 via6} 57.0 8.0 59.0 [expr {$q4y + 3.7}]
+rect m7 57.0 -6.5 59.0 8.0
+pins col m7 57.0 -6.5 59.0 -4.5
+
+# output from the capacitor's bottom plate to the outer edge
+rect m5 66.3 11.0 68.7 15.0
+rect {m5 m6 m7 via5 via6} 66.3 12.8 68.7 15.0
+rect m7 66.3 12.8 68.7 28.8
+rect m7 0 26.8 68.7 28.8
+pins out m7 0 26.8 2.8 28.8
+
+# input to the DC block
+rect m7 0 8.2 17.4 11.2
+rect {m6 m7 via6} 15.4 8.2 17.4 11.2
 pins in m7 0 8.2 2.8 11.2
-rect m6 0 22.1 31.0 24.5
-rect {m6 m7 via6} 0.2 22.1 2.6 24.5
-pins col m7 0 22.1 2.8 24.5
-rect m5 0 26.6 30.2 28.8
-rect {m5 m6 m7 via5 via6} 0.2 26.6 2.6 29.0
-pins out m7 0 26.6 2.8 29.0
 
 # bias feeds to the buses on the axis
-rect m2 44.85 18.0 45.35 26.2
-rect {m2 m3 via2} 44.85 25.0 45.35 26.2
-rect m3 44.85 25.0 $axis 26.2
-rect m2 47.69 17.1 48.5 30.7
-rect {m2 m3 via2} 47.69 29.5 48.5 30.7
-rect m3 47.69 29.5 $axis 30.7
+rect m2 13.04 [expr {$q3y + 12.2}] 13.54 26.2
+rect {m2 m3 via2} 13.04 25.0 13.54 26.2
+rect m3 13.04 25.0 $axis 26.2
+rect m2 32.5 22.2 33.0 30.7
+rect {m2 m3 via2} 32.5 29.5 33.0 30.7
+rect m3 32.5 29.5 $axis 30.7
 set stack {m3 m4 m5 m6 m7 via3 via4 via5 via6}
 single $stack [expr {$axis - 1.2}] 24.4 [expr {$axis + 1.2}] 26.8
 pin vbias m7 [expr {$axis - 1.2}] 24.4 [expr {$axis + 1.2}] 26.8
@@ -154,7 +170,6 @@ pin vcas m7 [expr {$axis - 1.2}] 29.0 [expr {$axis + 1.2}] 31.4
 # damping resistor, dcp below and vss above
 set rd0 [expr {$axis - 63.04 + 1.09}]
 set rd1 [expr {$axis - 63.04 + 60.95}]
-rect m5 53.0 23.2 59.0 32.3
 rect m2 $rd0 31.3 $rd1 33.99
 rect {m2 m3 m4 m5 via2 via3 via4} $rd0 31.3 71.2 32.3
 rect m2 $rd0 34.61 $rd1 37.4
@@ -175,7 +190,7 @@ single {m5 m6 m7 via5 via6} [expr {$axis - 1.5}] 69.8 [expr {$axis + 1.5}] 72.6
 pin vss m7 [expr {$axis - 1.5}] 69.8 [expr {$axis + 1.5}] 72.6
 
 # emitter pins on the far end of the degeneration resistors
-pins emit m2 [expr {$xq + 2.62}] 1.025 [expr {$xq + 8.48}] 1.395
+pins emit m2 [expr {$xq + 2.62}] [expr {$q3y - 6.375}] [expr {$xq + 8.48}] [expr {$q3y - 6.005}]
 
 gds write build/layout/stage2.gds
 cd build/layout
