@@ -74,6 +74,13 @@ proc pins {name layer x1 y1 x2 y2} {
     pin ${name}_n $layer $m1 $y1 $m2 $y2
 }
 
+# substrate contact over an npn ring, both halves
+# Magic fills a whole contact area with cuts, so the contact sits 0.07 inside the ring's Activ.
+proc tap {x1 y1 x2 y2 inset} {
+    rect {psd m1} $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.07}] [expr {$y1 + $inset}] [expr {$x2 - 0.07}] [expr {$y2 - $inset}]
+}
+
 set m1to5 {m1 m2 m3 m4 m5 via1 via2 via3 via4}
 set m2to6 {m2 m3 m4 m5 m6 via2 via3 via4 via5}
 
@@ -97,6 +104,36 @@ foreach {name x} {CD1 9.1 CD2 41.3 CD3 74.5 CD4 106.7} {
     move to ${x}um 37um
     select clear
 }
+
+# substrate rings contacted
+set x1 [expr {$xq - 3.15}]
+set x2 [expr {$xq + 14.25}]
+tap $x1 [expr {$q3y - 3.13}] $x2 [expr {$q3y - 2.63}] 0.07
+tap $x1 [expr {$q4y + 3.08}] $x2 [expr {$q4y + 3.58}] 0.07
+foreach y [list $q3y $q4y] {
+    tap [expr {$x2 - 0.5}] [expr {$y - 3.13}] $x2 [expr {$y + 3.58}] 0.68
+}
+
+# The left sides stop short of the base and cascode leads, which cross them on Metal1.
+tap $x1 [expr {$q3y + 0.6}] [expr {$x1 + 0.5}] [expr {$q3y + 3.58}] 0.68
+tap $x1 [expr {$q4y - 0.01}] [expr {$x1 + 0.5}] [expr {$q4y + 3.58}] 0.68
+
+# The rings between Q3 and Q4 are tapped only at their ends, clear of the Metal2 link above them.
+foreach y [list [expr {$q3y + 3.08}] [expr {$q4y - 3.13}]] {
+    tap $x1 $y [expr {$xq - 1.3}] [expr {$y + 0.5}] 0.07
+    tap [expr {$xq + 12.4}] $y $x2 [expr {$y + 0.5}] 0.07
+}
+rect m1 $x1 [expr {$q3y + 3.08}] [expr {$xq - 1.3}] [expr {$q4y - 2.63}]
+rect m1 [expr {$xq + 12.4}] [expr {$q3y + 3.08}] $x2 [expr {$q4y - 2.63}]
+
+# ring taps tied to the vss plane through a spine on the axis
+rect {m1 m2 via1} 39.5 [expr {$q3y + 3.55}] 40.3 [expr {$q4y - 3.1}]
+rect m2 39.5 [expr {$q3y + 3.55}] 40.3 [expr {$q4y + 0.6}]
+rect {m1 m2 via1} 39.5 [expr {$q4y - 0.01}] 40.3 [expr {$q4y + 0.6}]
+rect {m1 m2 via1} $x2 [expr {$q3y - 3.13}] [expr {$x2 + 0.8}] [expr {$q3y - 2.13}]
+single m2 $x2 [expr {$q3y - 3.13}] [expr {2 * $axis - $x2}] [expr {$q3y - 2.13}]
+single m2 [expr {$axis - 0.5}] [expr {$q3y - 3.13}] [expr {$axis + 0.5}] 32.0
+single {m2 m3 m4 m5 via2 via3 via4} [expr {$axis - 1.0}] 32.0 [expr {$axis + 1.0}] 37.0
 
 # emitter lead to the degeneration resistor
 rect m2 [expr {$xq + 2.62}] [expr {$q3y - 4.545}] [expr {$xq + 8.48}] [expr {$q3y - 0.7}]
