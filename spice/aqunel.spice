@@ -21,8 +21,12 @@ xt1n rfin_n in1_n vss line_q7 z0=75 len={len1} q={q1}
 
 * first stage
 xs1 in1_p in1_n emit1_p emit1_n col1_p col1_n vbias vcas vdd vss stage1
-xle1p emit1_p vss ind_q7 l=25p
-xle1n emit1_n vss ind_q7 l=25p
+* The emitter ports sit on the bottom edge of stage1, at the end of 20 um of TopMetal2 (18.8 um wide,
+* about 5.4 pH) that the extraction does not see. The lead is modelled here and comes off Le1.
+xlead1p emit1_p le1_p ind_q7 l=5.4p
+xlead1n emit1_n le1_n ind_q7 l=5.4p
+xle1p le1_p vss ind_q7 l=19.6p
+xle1n le1_n vss ind_q7 l=19.6p
 xll1p tap1 col1_p ind_q7 l=228p
 xll1n tap1 col1_n ind_q7 l=228p
 
@@ -46,11 +50,16 @@ xs2 in2_p in2_n emit2_p emit2_n col2_p col2_n rfout_p rfout_n vbias2 vcas vdd vs
 * which comes off the lumped Le2.
 xle2p emit2_p vss ind_q7 l=24.2p
 xle2n emit2_n vss ind_q7 l=24.2p
-xll2p tap2 col2_p ind_q7 l=300p
-xll2n tap2 col2_n ind_q7 l=300p
+* The AGC abuts the stage-2 col ports, where Lload2 lands too. The ports are 14.5 um of 2 um TopMetal2
+* (about 6.5 pH) from the Q4 collectors and the output capacitors, a lead that the extraction does not see.
+xlead2p col2_p load2_p ind_q7 l=6.5p
+xlead2n col2_n load2_n ind_q7 l=6.5p
+xll2p tap2 load2_p ind_q7 l=290p
+xll2n tap2 load2_n ind_q7 l=290p
 
 * load centre tap, tuned as tap1 against Lload2
 xlt2 vdd tap2 ind_q7 l=200p
 xct2 tap2 vss cap_cmim w=18.5u l=18.5u m=1
-xagc col2_p col2_n step1_n step2_n step3_n vdd vss agc
+
+xagc load2_p load2_n step1_n step2_n step3_n vdd vss agc
 .ends aqunel_back
