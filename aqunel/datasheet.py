@@ -176,13 +176,18 @@ def sheet_table(corners):
     return lines
 
 
-def limit(row, key):
+def limit(row, key, path=LIMITS):
     """A bound of one row of the specification, from the locked limits file."""
-    with open(LIMITS, "rb") as stream:
+    with open(path, "rb") as stream:
         rows = {spec["name"]: spec for spec in tomllib.load(stream).get("spec", [])}
     if row not in rows or key not in rows[row]:
-        raise DataError(f"{LIMITS}: row {row} has no {key}")
+        raise DataError(f"{path}: row {row} has no {key}")
     return float(rows[row][key])
+
+
+def project_limit(row, key):
+    """A bound of one of the project's own rows, from the sign-off configuration."""
+    return limit(row, key, ROOT / MODELS)
 
 
 # plots
@@ -212,7 +217,8 @@ def pyplot():
 
 
 def new_figure(rows=1):
-    figure, axes = pyplot().subplots(rows, 1, figsize=PLOT_SIZE, sharex=True, squeeze=False)
+    size = PLOT_SIZE if rows < 3 else (PLOT_SIZE[0], PLOT_SIZE[1] * 1.4)
+    figure, axes = pyplot().subplots(rows, 1, figsize=size, sharex=True, squeeze=False)
     return figure, list(axes[:, 0])
 
 
@@ -226,13 +232,16 @@ def finish(figure, axes, title, note, bottom=0.07):
 
 
 def plot_sparams(corners):
-    figure, axes = new_figure(2)
-    gain_axis, match_axis = axes
+    figure, axes = new_figure(3)
+    gain_axis, rejection_axis, match_axis = axes
     for corner in corners:
-        dd = corner.portsets[corner.settings[0]].dd
+        top = corner.portsets[corner.settings[0]]
+        dd, cc = top.dd, top.cc
         frequency = dd.f / 1e9
         colour = COLOURS[corner.name]
         gain_axis.plot(frequency, db(dd.s[:, 1, 0]), color=colour, lw=1.2, label=corner.name)
+        gain_axis.plot(frequency, db(cc.s[:, 1, 0]), color=colour, lw=1.0, ls=":")
+        rejection_axis.plot(frequency, db(dd.s[:, 1, 0]) - db(cc.s[:, 1, 0]), color=colour, lw=1.2)
         match_axis.plot(frequency, db(dd.s[:, 0, 0]), color=colour, lw=1.2)
         match_axis.plot(frequency, db(dd.s[:, 1, 1]), color=colour, lw=1.0, ls="--")
 
@@ -240,15 +249,20 @@ def plot_sparams(corners):
     for axis in axes:
         axis.axvspan(low / 1e9, high / 1e9, color="0.88", zorder=0)
     gain_axis.plot([figures.CENTER / 1e9], [limit("s21", "min")], "kv", ms=5, label="specification")
+    gain_axis.plot([], [], "k:", lw=1.0, label="Scc21")
+    rejection_axis.plot([figures.CENTER / 1e9], [project_limit("cmrr", "min")], "k^", ms=5, label="project row")
     match_axis.hlines(limit("s11", "max"), low / 1e9, high / 1e9, colors="k", lw=3, label="Sdd11 specification")
     match_axis.plot([], [], "k-", lw=1.2, label="Sdd11")
     match_axis.plot([], [], "k--", lw=1.0, label="Sdd22")
-    gain_axis.set_ylabel("Sdd21 (dB)", fontsize=9)
+    gain_axis.set_ylabel("Sdd21, Scc21 (dB)", fontsize=9)
     gain_axis.set_ylim(-40, 35)
+    rejection_axis.set_ylabel("Sdd21 - Scc21 (dB)", fontsize=9)
+    rejection_axis.set_ylim(-10, 60)
     match_axis.set_ylabel("Sdd11, Sdd22 (dB)", fontsize=9)
     match_axis.set_xlabel("Frequency (GHz)", fontsize=9)
     match_axis.set_xlim(0, 60)
     gain_axis.legend(fontsize=7, ncol=3, loc="lower right")
+    rejection_axis.legend(fontsize=7, loc="upper right")
     match_axis.legend(fontsize=7, ncol=3, loc="lower right")
     finish(figure, axes, "Aqunel mixed-mode S-parameters at maximum gain (agc0)", caption(SP_BENCH, corners))
     return figure

@@ -41,6 +41,12 @@ xct1 tap1 vss cap_cmim w=20u l=20u m=1
 * interstage
 xt2p col1_p in2_p vss line_q7 len=400u
 xt2n col1_n in2_n vss line_q7 len=400u
+
+* gain trim
+* The repaired cells gave 0.7 dB more gain than the core before them, which took a -25 dBm tone
+* past 1 dB of compression at tt. About 3.9 kohm across the stage-2 pins takes 0.9 dB back for
+* 0.05 dB of NF at slow_hot, and carries no DC, since both pins sit at the collector voltage.
+xrin2 in2_p in2_n vss rppd w=2e-6 l=30e-6 b=0 m=1
 .ends aqunel_front
 
 * Stage 2 from its input pins, with its output L-match and the AGC
