@@ -310,3 +310,101 @@ extracted core with the bias cell as its schematic, unless a line names a develo
      - blocks model_agreement
      - The model's stage decks start from a nodeset on the bias lines.
      - row model_agreement at every corner
+
+Review of the drawn core
+------------------------
+
+The drawn cells were read with their extracted netlists, the GDS and the kit's npn13G2 PCell code,
+and the revision that followed was checked by hand calculation. Figures are from the extracted core
+with the repairs (``signoff run signoff/aqunel.toml`` and the cells' own configurations), except
+where a development run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The PCell's substrate rings have no contact and no pin, and LVS passes without a tie, so none
+       of the ten HBT rings in stage1 and stage2 was tied, and the clamp rings were 34 µm from a tap.
+     - layout
+     - Cont and Metal1 over every ring, tied to the vss plane.
+     - the cells' DRC and LVS; a count of the Cont cuts over each ring in the GDS (10 of 10)
+   * - W2
+     - The 1.0 pF input block put 11.7 fF of bottom plate on the Q1 base over untapped substrate,
+       which the extraction lumps into an ideal vss.
+     - noise not seen by sign-off
+     - 0.7 pF inside a contacted vss ring. The match was retuned with it, and NF at slow_hot is 4.33 dB.
+     - rows nf and s11; row stage1_gain
+   * - W3
+     - emit_p and emit_n lay inside stage1 under the col TopMetal2, so Le1 could not reach them
+       without crossing other nets.
+     - layout
+     - Ports on the bottom edge. The 20 µm lead (5.4 pH) is modelled at the top level and comes off Le1.
+     - spice/aqunel.spice; rows s11 and nf
+   * - W4
+     - The AGC ports were 31 µm apart and the stage-2 collectors 147 µm, joined by an ideal wire.
+     - blocks a true s21 and agc_range
+     - The stage-2 collectors come to ports on the axis side, where the agc abuts with no lead. The
+       14.5 µm port strip (6.5 pH) is modelled at the top level, and Lload2 went to 290 pH.
+     - rows s21, agc_range and s22_max_gain
+   * - W5
+     - The Q1 base bar was 0.78 µm of Metal1 fed from one end, about 0.9 Ω of base resistance that
+       the extraction does not see.
+     - noise not seen by sign-off
+     - Q1 strapped on Metal2 along the bar and Q3 fed from both ends (about 0.9 and 0.8 Ω by hand).
+     - none in sign-off, which extracts capacitance only
+   * - W6
+     - col_n crossed the agc on Metal3 and col_p on Metal4, 1.3% apart in capacitance.
+     - imbalance
+     - The layers swap halfway (col to vdd 1.597 and 1.584 fF).
+     - the agc extraction; row gain_imbalance
+   * - E1
+     - A tail tank resonant at 24 GHz is a capacitor in each emitter above resonance, so the
+       common-mode base resistance turns negative and \|Scc11\| exceeds 1.
+     - blocks stability_k
+     - No tail. The common-mode element is a centre tap of each pair of loads (200 pH to vdd and a
+       cap_cmim to vss), which the cascode isolates from the input. The common-mode K is at least 35.8.
+     - rows stability_k, stability_delta and cmrr; row stability_k_supply_lead of ``make corners``
+   * - E2
+     - A smaller input block takes the planted Metal4 shield below its row.
+     - blocks the faults check
+     - stage1_gain set again from the drawn 0.91 dB at slow_hot less 0.15 dB (0.76 dB). The shield
+       reads 0.06 dB.
+     - faults check of signoff/stage1.toml
+   * - E3
+     - The 17 GHz variant from the same cells has about 7 dB more gain and fails compression.
+     - blocks the variant
+     - Not built yet.
+     - pending key variant_17ghz
+   * - E4
+     - A tail's DC drop moves both stage currents.
+     - blocks stage1_current
+     - The centre tap carries no emitter DC, and the Le1 lead model keeps the 25 pH and its DC
+       resistance, so the replicas hold.
+     - rows stage1_current, stage2_current and power
+   * - E5
+     - Moving the AGC to the axis lengthens the collector node.
+     - risks s21 and agc_range
+     - The output capacitors sit beside the collectors on the axis side. col is 11.0 fF against 13.6 fF before.
+     - rows s21 and agc_range
+   * - E6
+     - Any tail raises stage 1's third-order products by about 4 to 6 dB.
+     - risks compression_tt and iip3
+     - No tail. With both centre taps the two-tone IIP3 at tt stayed at -15.1 dBm (``make model``
+       bench, development run on the cells before the repairs).
+     - rows compression_tt and iip3
+   * - E7
+     - A 0.3 to 0.4 pF input block raises the input Q and costs NF that the sign-off sees.
+     - risks nf
+     - 0.7 pF, not less. NF at slow_hot is 4.33 dB against 4.25 dB before, of which 0.05 dB is the gain trim.
+     - row nf
+   * - E8
+     - At 17 GHz the 24 GHz passive model has Q = 4.96.
+     - blocks the variant
+     - Not built yet.
+     - pending key variant_17ghz

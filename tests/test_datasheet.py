@@ -202,3 +202,13 @@ def test_noise_band_post(sim, capsys):
 
     (folder / "noise.txt").unlink()
     assert datasheet.main([str(folder), "--noise-band"]) == 1
+
+
+def test_row_bounds_come_from_their_own_files(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "cmrr"\nfigure = "lna_sp.cmrr_db"\nmin = 20.0\n')
+    assert datasheet.limit("cmrr", "min", limits) == 20.0
+    with pytest.raises(DataError, match="row cmrr has no max"):
+        datasheet.limit("cmrr", "max", limits)
+    with pytest.raises(DataError, match="row cmrr has no min"):
+        datasheet.limit("cmrr", "min")

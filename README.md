@@ -1,6 +1,6 @@
 # Aqunel
 
-Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain at typical. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. Two antiparallel diodes across the first-stage collectors keep its cascodes within their Vce limit up to a 0 dBm input. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
+Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain at typical. Each pair of load inductors is joined at a centre tap, fed from vdd through 200 pH and taken to vss through a cmim, which resonates in series with the loads at 24 GHz. The common mode then finds a short at the collectors, while the difference sees a virtual ground at the tap, so the LNA rejects the common mode by more than 40 dB. About 3.9 kΩ of rppd across the stage-2 input pins trims the gain. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. Two antiparallel diodes across the first-stage collectors keep its cascodes within their Vce limit up to a 0 dBm input. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
 
 All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells. The core (stage1, stage2 and agc) is drawn in Magic and extracted, and every row of the specification is judged on the extracted core with the bias cell as its schematic.
 
@@ -13,9 +13,11 @@ One half is drawn. The other half is its mirror image, and the AGC sits across t
 rfin_p --+---[line]--||--+-- Q1/Q2 --+-----------[line]--||--+-- Q3/Q4 --+--||-- rfout_p
          C1   75 ohm     base          col1                   base        col2
          |                |             |                      |           |
-        vss              Le1       Lload1 to vdd         RE (70 ohm)  Lload2 to vdd,
+        vss              Le1       Lload1 to tap1        RE (70 ohm)  Lload2 to tap2,
                           |                                    |         AGC to col2 of
                          vss                                  Le2        the other half
+
+tap1, tap2: centre taps shared by both halves, 200 pH to vdd and a cmim to vss
                                                                |
                                                               vss
 
@@ -26,7 +28,7 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 
 | Cell | Source | Contents |
 |---|---|---|
-| aqunel | spice/aqunel.spice | C1, Trans1, Le, Lload and Trans2 of each half, and the four leaves |
+| aqunel | spice/aqunel.spice | C1, Trans1, Le, Lload and Trans2 of each half, the load centre taps, the drawn leads to the emitter and collector ports, the gain trim across the stage-2 pins, and the four leaves |
 | stage1 | cells/stage1.sch, layout/stage1.tcl | Q1/Q2 (ten emitters, 2.5 mA per half), input DC blocks, 5 kΩ base feeds, damped cascode-base and vdd decoupling, antiparallel clamp diodes across the collectors |
 | stage2 | cells/stage2.sch, layout/stage2.tcl | Q3/Q4 (seven emitters, 2.1 mA per half), 70 Ω emitter degeneration, interstage DC blocks, 7.1 kΩ feeds, output series capacitors |
 | agc | cells/agc.sch, layout/agc.tcl | Three hv PMOS segments (30, 40 and 90 µm), each split into two mirrored halves |
@@ -49,34 +51,35 @@ Every figure below comes from `signoff run signoff/aqunel.toml` at the commit th
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| NF at 24 GHz (dB) | ≤ 5.0 | 3.20 | 4.25 | 2.88 | 2.24 |
-| Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 21.0 | 18.0 | 21.2 | 23.8 |
-| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -11.2 | -10.9 | -10.4 | -9.9 |
-| Sdd12 at 24 GHz (dB) | ≤ -30 | -70.3 | -67.0 | -69.0 | -73.5 |
-| Least K, 1 to 60 GHz, dd and cc | > 1 | 19.7 | 33.6 | 21.3 | 11.6 |
-| Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.975 | 0.968 | 0.976 | 0.978 |
-| AGC range at 24 GHz (dB) | ≥ 10 | 14.0 | 11.4 | 12.7 | 17.0 |
-| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 21.1 | 18.0 | 21.2 | 23.9 |
-| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.17 | 0.12 | 0.17 | 0.22 |
-| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.78 | 0.51 | 1.04 | 1.21 |
+| NF at 24 GHz (dB) | ≤ 5.0 | 3.26 | 4.33 | 2.93 | 2.28 |
+| Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 20.8 | 17.2 | 20.8 | 23.8 |
+| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -13.5 | -12.8 | -12.8 | -10.9 |
+| Sdd12 at 24 GHz (dB) | ≤ -30 | -72.7 | -69.8 | -71.5 | -75.8 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 61.1 | 100.9 | 69.5 | 35.8 |
+| Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.977 | 0.970 | 0.977 | 0.979 |
+| AGC range at 24 GHz (dB) | ≥ 10 | 13.8 | 11.3 | 12.5 | 16.7 |
+| Common-mode rejection, Sdd21 less Scc21 at 24 GHz (dB) | ≥ 20 | 47.5 | 41.4 | 41.7 | 42.3 |
+| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 20.8 | 17.2 | 20.8 | 23.9 |
+| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.20 | 0.12 | 0.20 | 0.28 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.86 | 0.47 | 0.99 | 1.41 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.3 |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.2 |
 | Bias loop phase margin, lower bound, both lines (deg) | ≥ 45 | 60 | 60 | 60 | 51.3 |
 | iref headroom (V) | ≥ 0.3 | 0.96 | 0.69 | 0.77 | 1.12 |
 | Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.09 |
 | Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.12 | 4.09 | 4.06 | 4.16 |
-| Friis model against the transistors, Sdd21 at 24 GHz (dB) | ≤ 0.5 | 0.08 | 0.04 | 0.07 | 0.12 |
-| IIP3, Friis model (dBm) | ≥ -10 (stretch) | -16.4 | -14.4 | -18.1 | -18.0 |
-| Worst Sdd22 in band, maximum gain (dB) | none | -8.3 | -7.4 | -7.4 | -9.1 |
-| Worst Sdd22 in band, every AGC setting (dB) | none | -2.7 | -3.9 | -3.3 | -1.7 |
+| Friis model against the transistors, Sdd21 at 24 GHz (dB) | ≤ 0.5 | 0.04 | 0.00 | 0.02 | 0.11 |
+| IIP3, Friis model (dBm) | ≥ -10 (stretch) | -16.3 | -13.5 | -17.2 | -18.3 |
+| Worst Sdd22 in band, maximum gain (dB) | ≤ -10 (pending) | -9.3 | -8.5 | -8.4 | -8.3 |
+| Worst Sdd22 in band, every AGC setting (dB) | none | -2.6 | -3.9 | -3.3 | -1.7 |
 
-The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.20 dB. The IIP3 stretch row is missed at every corner and stays listed in signoff/pending. Stage 1 alone reaches only -10.8 to -14.4 dBm, and the two-tone run of `make model` reads 0.8 to 2.2 dB above the model (-15.1 dBm at tt). The worst Sdd22 over every setting is that of the last AGC step (agc3), where the shunt across the collectors leaves the output L-match. The untrimmed differential gain imbalance is 0.98 dB (sigma of ten fixed-seed mismatch samples at tt). It was 0.67 dB before the stage-1 collector clamp went in, with the HBTs of both stages setting almost all of it, and the design notes give the clamp's share. What is still open is listed in signoff/pending, which CI prints.
+The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.26 dB. The IIP3 stretch row is missed at every corner and stays listed in signoff/pending. The worst Sdd22 at maximum gain misses the project's -10 dB row at every corner and is listed in signoff/pending, with the three attempts in the design notes. The worst Sdd22 over every setting is that of the last AGC step (agc3), where the shunt across the collectors leaves the output L-match. The untrimmed differential gain imbalance is 0.014 dB (sigma of ten fixed-seed mismatch samples at tt), against 0.98 dB before the centre taps, because a gain difference between the halves is a common-mode output that the stage-2 tap shorts. What is still open is listed in signoff/pending, which CI prints.
 
 The Friis model (aqunel/model.py) cascades the two stages at each corner from block sweeps that the model bench makes on the extracted core. It cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side. Each stage's voltage gain and cubic coefficient come from five tone steps between -50 and -25 dBm, fitted on the same voltages, and each stage's noise from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance into the AGC and 100 Ω. The cascade gives Sdd21 = 2 A1 A2, F = F1 + (F2 - 1) / G1 and the input intercept. Its NF matches the .noise of the whole LNA within 0.01 dB at every corner. `make model` writes the per-stage figures and the comparison to build/model/summary.md.
 
 The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, extracted core, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner. The stage-1 cascode Q2 comes nearest, with 1.593 V of Vce against its 1.6 V vce_max at 0 dBm at slow_cold. Before the collector clamp, Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` runs the same configuration again, then lna_sp, lna_noise and bias_loop on the extracted core at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and a power-up run. Every row holds at the crossings, with NF at most 3.42 dB and S11 at most -10.2 dB there. In the power-up run, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.50 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on six sg13_hv devices reaches up to 1.89 V against the 1.6 V that the sg13_hv card gives for its junctions, which is listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took 7.4 minutes with six cores on the extracted core. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.49 dB and S11 at most -10.9 dB at the crossings, and the common-mode rejection at least 41.4 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 12.8 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.51 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.89 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
 The back-off sweep (`make backoff`, extracted core, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.20 dB against 3.24 dB there, with a worst S11 of -9.9 dB over the corners where 1200 µm would give -7.3 dB.
 
@@ -88,11 +91,11 @@ Each drawn cell is one Magic Tcl script in layout/, with its two halves mirrored
 
 | Cell | Size (µm) | Block row, extracted, worst corner |
 |---|---|---|
-| stage1 | 202.0 × 65.7 | gain to the collectors 1.17 dB at slow_hot (≥ 0.75) |
-| stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.08 dB at slow_hot (≥ -0.25) |
+| stage1 | 202.0 × 65.7 | gain to the collectors 0.91 dB at slow_hot (≥ 0.76) |
+| stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.15 dB at slow_hot (≥ -0.25) |
 | agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
 
-RF ports sit on TopMetal2 at the outer edges. emit_p and emit_n of stage 1 are labelled right over the Q1 emitters, and those of stage 2 at the far ends of its degeneration resistors, whose 0.8 pH lead comes off the lumped Le2.
+RF inputs and outputs sit on TopMetal2 at the outer edges. The stage-2 collector ports are on the axis side of its bottom edge, 31 µm apart, and the agc abuts them there with no lead between the cells. Their 14.5 µm TopMetal2 strip from the collectors (about 6.5 pH) is modelled at the top level. emit_p and emit_n of stage 1 sit on its bottom edge at the end of 20 µm of TopMetal2 (about 5.4 pH), which the top level models and takes off Le1. Those of stage 2 are at the far ends of its degeneration resistors, whose 0.8 pH lead comes off the lumped Le2. Every npn13G2 substrate ring is contacted and tied to vss, the stage-1 input blocks sit inside contacted vss rings, and the agc's collector crossing swaps between Metal3 and Metal4 halfway.
 
 ![stage1](doc/stage1_layout.png)
 
@@ -111,7 +114,7 @@ make typ
 make check
 ```
 
-Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted core, with the bias cell as its schematic. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` runs the corners, the crossings and the power-up run and writes build/corners/table.md. It takes a few minutes and is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these three is part of CI. Every make target sets PDK=ihp-sg13g2 itself.
+Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted core, with the bias cell as its schematic. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these three is part of CI. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 

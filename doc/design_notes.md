@@ -103,3 +103,44 @@ The untrimmed gain imbalance went from 0.67 to 0.98 dB (sigma of ten fixed-seed 
 The model puts IIP3 at -14.4 dBm (slow_hot) to -18.1 dBm (slow_cold), against the -10 dBm stretch row. Stage 1 alone gives -10.8 to -14.4 dBm. Stage 2, referred to the input through the 17 to 21 dB of stage-1 voltage gain, contributes about as much. Both would need about 6 dB more, which means more emitter degeneration in stage 1 (NF) or more current in both stages (power, 18.4 of 20 mW at tt). The row gates nothing and stays listed in signoff/pending with its figures.
 
 The single-tone fit of the model reads the intercept low. Up to -25 dBm its five steps take in the start of compression, and the two-tone run of `make model` gives -15.1 dBm at tt against the model's -16.4 dBm. Fitting the whole LNA's tone steps at tt only up to -37.5 dBm (a development check on the same run) gives -15.1 dBm, the two-tone figure, where all five steps give -16.0 dBm.
+
+## The two halves amplified the common mode as much as the difference
+
+Each stage returned its emitters to vss through its own Le, so the pair was two single-ended cascodes. Sdd21 was 21.0 dB and Scc21 19.1 dB at tt (`signoff sim signoff/aqunel.toml lna_sp`, extracted core before the layout repairs), a rejection of 1.9 dB. We joined each pair of load inductors at a centre tap, fed it from vdd through 200 pH and took it to vss through a cap_cmim (0.6 pF for stage 1, 0.51 pF for stage 2). The tap is capacitive at 24 GHz and resonates in series with each Lload there, so the common mode finds a short at the collectors while the difference sees a virtual ground at the tap. A tail was not used, because a tank in the emitters turns capacitive above its resonance and makes the common-mode base resistance negative, and any tail returns the even-order currents through the emitters. The tap carries no emitter DC, so the bias replicas did not change. On the cells as they were, the tap on stage 1 alone gave a rejection of 26.2 / 24.8 / 24.9 / 23.9 dB (tt / slow_hot / slow_cold / fast_cold), and with both taps it was 47 dB at tt and 42 dB at fast_cold, with NF, Sdd21, compression_tt and the two-tone IIP3 at tt (-15.1 dBm) unchanged. On the repaired cells the rejection is 47.5 / 41.4 / 41.7 / 42.3 dB, and the common-mode K stays above 35.
+
+## The operating point failed at slow_hot after the repairs
+
+With the repaired cells and the centre taps, lna_sp and lna_noise found no operating point at slow_hot. Newton started from NaN ("the temperature limiting function received NaN"), and ngspice named the clamp diode QCLP, which sits at zero bias with self-heating on. A 1 Tohm shunt from every node to ground (rshunt) cured one case but not another. Going straight to gmin stepping (noopiter) with the shunt found the operating point in both, so signoff/aqunel.toml sets both for every simulation. At tt, where both runs converge, NF moved by under 0.001 dB with the options in place.
+
+## The repaired cells raised the gain, and the -25 dBm tone passed its limit
+
+After the repairs (rings tapped, 0.7 pF input block, emitter ports at the edge, AGC between the stage-2 collectors) the input match improved from -11.2 to -12.6 dB at tt and Sdd21 rose from 21.0 to 21.7 dB. The -25 dBm tone then lost 1.03 dB at tt against its 1 dB row (`signoff run signoff/aqunel.toml`). A shorter or longer Trans1 (900 to 1200 µm) cost NF or S11 and did not cut the gain enough. About 3.9 kΩ of rppd across the stage-2 input pins takes 0.9 dB of gain back, and the tone loses 0.86 dB. It carries no DC and adds 0.05 dB of NF at slow_hot (4.33 dB).
+
+## The output match stays short of -10 dB
+
+Sdd22 at maximum gain was -8.3 / -7.4 / -7.4 / -9.1 dB before the repairs. The in-cell output capacitor and Lload2 present about 144 Ω per side to the collectors, while Lload2's own loss gives them about 316 Ω, so the match is off in its real part and no choice of Lload2 alone reaches -10 dB. We made three attempts, each with `signoff sim signoff/aqunel.toml lna_sp lna_tone` on development copies of the top level with the repaired cells.
+
+1. A series cmim after the output capacitor (67 fF in all) with Lload2 at 330 pH gave -14.9 dB at tt. The gain rose by 0.9 dB and the -25 dBm tone lost 1.07 dB at tt, which fails compression_tt.
+2. The same with 1.06 kΩ of rppd across the collectors, so that the node resistance stays where it was, gave -15.0 dB at tt, -13.1 dB at slow_hot and -9.3 dB at fast_cold. The tone still lost 1.04 dB, because the collector swing for a given current did not fall.
+3. The series cmim with Lload2 at 320 pH and Le2 at 160 pH gave -15.3 / -11.8 / -13.5 / -8.3 dB, and the tone lost 0.82 dB at tt. Le2 is then far from the 25 pH of the design, and fast_cold still misses, because the ±10% of the MIM corners and the collector capacitance move the centre of this higher-Q match from 23.3 GHz (slow_hot) to 25.0 GHz (fast_cold).
+
+The top level keeps the match of the cell and has Lload2 at 290 pH, the best worst case of a sweep from 280 to 325 pH. Sdd22 at maximum gain is now -9.3 / -8.5 / -8.4 / -8.3 dB. The row s22_max_gain stays in signoff/pending with that figure.
+
+## The drawing hid what a capacitance-only extraction cannot see
+
+A reading of the drawn cells with the kit's PCell code found six faults that DRC, LVS and the extraction all passed. Each is repaired in the layout script, and the figures are from `signoff run` on the cell's own configuration.
+
+| Fault | Repair | What it moved |
+|---|---|---|
+| The npn13G2 PCell draws its substrate ring as Activ and pSD without a contact, so none of the ten HBT rings in stage1 and stage2 was tied | Cont and Metal1 over every ring, tied to the vss plane (the clamp diodes by a Metal1 to Metal5 stack) | every ring contacted; the ties take 0.04 dB of stage2_gain at slow_hot |
+| The 1.0 pF input block put 11.7 fF of bottom plate on the Q1 base over untapped substrate | 0.7 pF (21.55 µm square) inside a contacted vss ring | base to vss 12.7 fF, now over a tapped ring; stage1_gain 1.17 to 0.91 dB at slow_hot |
+| emit_p and emit_n sat inside stage1, under the col TopMetal2 | ports on the bottom edge at the end of 20 µm of TopMetal2, modelled at the top level as 5.4 pH off Le1 | emit to vss 4.9 to 6.0 fF |
+| The Q1 base bar was 0.78 µm of Metal1 fed from one end | widened to 1.38 µm and strapped on Metal2 along its length, and the Q2 bar widened to 0.98 µm; the Q3 bar is fed from both ends | about 1.9 to 0.9 Ω (Q1) and 3.7 to 0.8 Ω (Q3), hand estimates, since the extraction has no resistance |
+| The AGC ports were 31 µm apart and the stage-2 collectors 147 µm | stage-2 col ports on the axis side, where the agc abuts, with the output capacitors beside the collectors | no lead between the cells; the 14.5 µm port strip is 6.5 pH at the top level; col 13.6 to 11.0 fF; with the new base feeds stage2_gain at slow_hot went from -0.08 to -0.15 dB |
+| col_n crossed the agc on Metal3 and col_p on Metal4 | the layers swap halfway along each run | col to vdd 1.631 / 1.538 fF to 1.597 / 1.584 fF |
+
+The planted Metal4 shield under the input block adds 30.9 fF to each base with the smaller block, against 44.8 fF before, and costs 0.85 dB of block gain at slow_hot. The row stage1_gain was set again from the drawn 0.91 dB less 0.15 dB, to 0.76 dB, and the fault reads 0.06 dB there.
+
+## The gain imbalance fell with the centre taps
+
+The untrimmed imbalance, the difference of |out_p| and |out_n| at 24 GHz, went from 0.98 dB to 0.014 dB (sigma of ten fixed-seed samples at tt, extracted). A gain difference between the halves is a common-mode part of the output, and the stage-2 centre tap shorts that at the collectors. The mismatch between the halves is still there, but the output no longer shows it as an imbalance.
