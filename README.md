@@ -81,7 +81,7 @@ The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 
 
 `make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took 7.4 minutes with six cores on the extracted core. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.49 dB and S11 at most -10.9 dB at the crossings, and the common-mode rejection at least 41.4 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 12.8 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.51 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.89 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
-The back-off sweep (`make backoff`, extracted core, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.20 dB against 3.24 dB there, with a worst S11 of -9.9 dB over the corners where 1200 µm would give -7.3 dB.
+The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
 
 ![Back-off sweep](doc/backoff.png)
 

@@ -62,7 +62,7 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | Noise figure at 24 GHz | 2.28 | 3.26 | 4.33 | dB | ≤ 5.0 | extracted |
-| Noise figure, worst over 23.5 to 24.5 GHz | 2.26 | 3.23 | 4.28 | dB | | extracted, `make datasheet` |
+| Noise figure, worst over 23.5 to 24.5 GHz | 2.29 | 3.28 | 4.34 | dB | | extracted, `make datasheet` |
 | Sdd21 at 24 GHz, maximum gain | 17.2 | 20.8 | 23.8 | dB | ≥ 13 | extracted |
 | Sdd21, agc1 / agc2 / agc3 at tt | | 16.1 / 12.2 / 7.0 | | dB | | extracted |
 | AGC range, agc0 to agc3 | 11.3 | 13.8 | 16.7 | dB | ≥ 10 | extracted |
@@ -78,7 +78,7 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 | Gain drop of a -30 dBm tone | 0.12 | 0.20 | 0.28 | dB | ≤ 1 | extracted |
 | Gain drop of a -25 dBm tone | 0.47 | 0.86 | 1.41 | dB | ≤ 1 at tt | extracted |
 | IIP3, Friis model | -18.3 | -16.3 | -13.5 | dBm | ≥ -10 (stretch, unmet) | model |
-| IIP3, two tones at 23.9 and 24.1 GHz, -40 dBm a tone | -16.2 | -15.1 | -13.7 | dBm | | extracted, `make model` |
+| IIP3, two tones at 23.9 and 24.1 GHz, -40 dBm a tone | -16.8 | -15.2 | -12.7 | dBm | | extracted, `make model` |
 | Friis model Sdd21 against the transistors | 0.00 | 0.04 | 0.11 | dB | ≤ 0.5 | model and extracted |
 | Supply power | 17.2 | 18.4 | 19.5 | mW | ≤ 20 at tt | extracted |
 | Supply current | 10.1 | 10.2 | 10.4 | mA | | extracted |
@@ -91,13 +91,13 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 
 NF comes from ngspice .noise. The npn13G2 model gives uncorrelated base and collector shot noise, so the correlation between the two is not modelled. The gain imbalance is the sigma of ten fixed-seed mismatch samples at tt, untrimmed, of the difference between |out_p| and |out_n|. A gain difference between the halves is a common-mode part of the output, which the stage-2 centre tap shorts, so the figure is small.
 
-The Friis model cascades the two stages at each corner from short block sweeps on the extracted core (the model bench of signoff/aqunel.toml). It cuts the LNA at the stage-2 input pins, takes each stage's voltage gain and cubic coefficient from five single-tone steps from -50 to -25 dBm, and its noise factor from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance. The model IIP3 comes from those cubic coefficients. The two-tone IIP3 of the transistors (tones at 23.9 and 24.1 GHz, `make model`) reads 0.8 to 2.2 dB higher, because the single-tone fit up to -25 dBm also takes in the start of gain compression, so the model's figure is the conservative one.
+The Friis model cascades the two stages at each corner from short block sweeps on the extracted core (the model bench of signoff/aqunel.toml). It cuts the LNA at the stage-2 input pins, takes each stage's voltage gain and cubic coefficient from five single-tone steps from -50 to -25 dBm, and its noise factor from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance. The model IIP3 comes from those cubic coefficients. The two-tone IIP3 of the transistors (tones at 23.9 and 24.1 GHz, `make model`) reads 0.7 to 1.6 dB higher, because the single-tone fit up to -25 dBm also takes in the start of gain compression, so the model's figure is the conservative one.
 
 ## Plots
 
 Each plot is made by `make datasheet` (the model plot by `make model` and again by `make datasheet`) from `signoff sim` runs on the extracted core, and is committed with its generator (aqunel/datasheet.py, aqunel/model_report.py).
 
-Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain:
+Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain. The centre taps reject the common mode over about 15 to 32 GHz. Outside that span the common-mode gain peaks near 11 and 32 GHz, where it is still stable (K of the common mode is at least 35.8):
 
 ![Mixed-mode S-parameters](sparams.png)
 
@@ -140,7 +140,7 @@ The mixed-mode pairs are (1, 2) for the input and (3, 4) for the output.
 
 ## Input back-off
 
-`make backoff` sweeps the Trans1 length from 600 to 2000 µm on the extracted core at every corner. With a lossless Trans1 the least NF at tt lies at 1200 µm, the NFmin-matched length. The chosen 1100 µm gives 3.20 dB against 3.24 dB there, with Trans1 at Q = 7, and its worst S11 over the corners is -9.9 dB (fast_cold) where 1200 µm would give -7.3 dB (slow_cold).
+`make backoff` sweeps the Trans1 length from 600 to 2000 µm on the extracted core at every corner. With a lossless Trans1 the least NF at tt lies at 1200 µm, the NFmin-matched length. The chosen 1100 µm gives 3.26 dB against 3.30 dB there, with Trans1 at Q = 7, and its worst S11 over the corners is -10.9 dB (fast_cold) where 1200 µm would give -8.7 dB (slow_cold).
 
 ![Back-off sweep](backoff.png)
 

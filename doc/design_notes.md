@@ -106,7 +106,7 @@ The single-tone fit of the model reads the intercept low. Up to -25 dBm its five
 
 ## The two halves amplified the common mode as much as the difference
 
-Each stage returned its emitters to vss through its own Le, so the pair was two single-ended cascodes. Sdd21 was 21.0 dB and Scc21 19.1 dB at tt (`signoff sim signoff/aqunel.toml lna_sp`, extracted core before the layout repairs), a rejection of 1.9 dB. We joined each pair of load inductors at a centre tap, fed it from vdd through 200 pH and took it to vss through a cap_cmim (0.6 pF for stage 1, 0.51 pF for stage 2). The tap is capacitive at 24 GHz and resonates in series with each Lload there, so the common mode finds a short at the collectors while the difference sees a virtual ground at the tap. A tail was not used, because a tank in the emitters turns capacitive above its resonance and makes the common-mode base resistance negative, and any tail returns the even-order currents through the emitters. The tap carries no emitter DC, so the bias replicas did not change. On the cells as they were, the tap on stage 1 alone gave a rejection of 26.2 / 24.8 / 24.9 / 23.9 dB (tt / slow_hot / slow_cold / fast_cold), and with both taps it was 47 dB at tt and 42 dB at fast_cold, with NF, Sdd21, compression_tt and the two-tone IIP3 at tt (-15.1 dBm) unchanged. On the repaired cells the rejection is 47.5 / 41.4 / 41.7 / 42.3 dB, and the common-mode K stays above 35.
+Each stage returned its emitters to vss through its own Le, so the pair was two single-ended cascodes. Sdd21 was 21.0 dB and Scc21 19.1 dB at tt (`signoff sim signoff/aqunel.toml lna_sp`, extracted core before the layout repairs), a rejection of 1.9 dB. We joined each pair of load inductors at a centre tap, fed it from vdd through 200 pH and took it to vss through a cap_cmim (0.6 pF for stage 1, 0.51 pF for stage 2). The tap is capacitive at 24 GHz and resonates in series with each Lload there, so the common mode finds a short at the collectors while the difference sees a virtual ground at the tap. A tail was not used, because a tank in the emitters turns capacitive above its resonance and makes the common-mode base resistance negative, and any tail returns the even-order currents through the emitters. The tap carries no emitter DC, so the bias replicas did not change. On the cells as they were, the tap on stage 1 alone gave a rejection of 26.2 / 24.8 / 24.9 / 23.9 dB (tt / slow_hot / slow_cold / fast_cold), and with both taps it was 47 dB at tt and 42 dB at fast_cold, with NF, Sdd21, compression_tt and the two-tone IIP3 at tt (-15.1 dBm) unchanged. On the repaired cells the rejection is 47.5 / 41.4 / 41.7 / 42.3 dB, the common-mode K stays above 35, and the two-tone IIP3 of `make model` at tt is -15.2 dBm.
 
 ## The operating point failed at slow_hot after the repairs
 
