@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {cascode base feed and decoupling} -1400 -350 0 0 0.3 0.3 {}
-T {interstage DC block, 0.6 pF} -1400 200 0 0 0.3 0.3 {}
+T {interstage DC block, 0.6 pF
+Top plate on the base, bottom plate on the input side.} -1400 200 0 0 0.3 0.3 {}
 T {emitter degeneration, 70 ohm
 Sets the gain near 20 dB at typical. Its DC drop is
 matched by the 7x replica on the second bias leg.} -150 300 0 0 0.3 0.3 {}
@@ -74,7 +75,7 @@ C {iopin.sym} -1560 -90 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/npn13G2.sym} -200 -60 0 0 {name=Q4P model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q3P model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/cap_cmim.sym} -440 -160 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -440 120 0 0 {name=CBP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -440 120 2 0 {name=CBP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -700 -250 0 1 {name=RCP w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -90 0 1 {name=RDP w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 120 0 1 {name=RFP w=0.5e-6 l=13.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -82,7 +83,7 @@ C {sg13g2_pr/cap_cmim.sym} -180 -290 0 0 {name=COP model=cap_cmim w=8e-6 l=8e-6 
 C {sg13g2_pr/npn13G2.sym} 200 -60 0 1 {name=Q4N model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/npn13G2.sym} 200 100 0 1 {name=Q3N model=npn13G2 spiceprefix=X Nx=7}
 C {sg13g2_pr/cap_cmim.sym} 440 -160 0 1 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 120 0 1 {name=CBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 120 2 1 {name=CBN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RCN w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 -90 0 0 {name=RDN w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 120 0 0 {name=RFN w=0.5e-6 l=13.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -81,6 +81,15 @@ proc tap {x1 y1 x2 y2 inset} {
     rect psc [expr {$x1 + 0.07}] [expr {$y1 + $inset}] [expr {$x2 - 0.07}] [expr {$y2 - $inset}]
 }
 
+# closed tap ring, both halves; the sides' Cont stops short of the top and bottom rows
+proc ring {x1 y1 x2 y2} {
+    tap $x1 $y1 $x2 [expr {$y1 + 0.5}] 0.07
+    tap $x1 [expr {$y2 - 0.5}] $x2 $y2 0.07
+    foreach x [list $x1 [expr {$x2 - 0.5}]] {
+        tap $x [expr {$y1 + 0.5}] [expr {$x + 0.5}] [expr {$y2 - 0.5}] 0.3
+    }
+}
+
 set m1to5 {m1 m2 m3 m4 m5 via1 via2 via3 via4}
 set m2to6 {m2 m3 m4 m5 m6 via2 via3 via4 via5}
 
@@ -94,7 +103,7 @@ device RE sg13g2::rppd {w 6 l 1.35 bar 0} [expr {$xq + 1.53}] [expr {$q3y - 7.4}
 device RF sg13g2::rppd {w 0.5 l 13.52 bar 0} 12.02 -1.87
 device RC sg13g2::rppd {w 2 l 1 bar 0} 30.72 19.72
 device RD sg13g2::rppd {w 60 l 0.5 bar 0} [expr {$axis - 63.04}] 32.6
-device CB sg13g2::cap_cmim {w 20 l 20} 14.6 -6.5
+device CB sg13g2::cap_cmim {w 20 l 20} 14.6 -6.0
 device CO sg13g2::cap_cmim {w 8 l 8} 59.5 2.6
 device CC sg13g2::cap_cmim {w 20 l 20} 36.9 12.6
 foreach {name x} {CD1 9.1 CD2 41.3 CD3 74.5 CD4 106.7} {
@@ -138,20 +147,35 @@ single {m2 m3 m4 m5 via2 via3 via4} [expr {$axis - 1.0}] 32.0 [expr {$axis + 1.0
 # emitter lead to the degeneration resistor
 rect m2 [expr {$xq + 2.62}] [expr {$q3y - 4.545}] [expr {$xq + 8.48}] [expr {$q3y - 0.7}]
 
+# in-side plate ring
+# The bottom plate still lies over substrate, so a contacted tap ring runs under its margin. The ring
+# is tied on Metal1 to the Q3 ring's bottom tap, which reaches the vss plane. The block sits 0.5 higher
+# than before, so the ring's Activ stays 0.55 clear of the bottom edge where the agc abuts.
+ring 14.65 -5.95 35.75 15.15
+rect m1 35.75 -5.95 39.9 -5.45
+rect m1 39.4 -5.95 39.9 [expr {$q3y - 3.13}]
+
 # base bar, fed at both ends from the DC block
-# A via cut is about 9 ohm, so the bottom plate reaches Metal1 through wide stacks. The one beside the
-# ring has about 50 cuts a level, and the one at the far end about 20, over a Metal5 strap that clears
+# A via cut is about 9 ohm, so the top plate reaches Metal1 through wide stacks. The one beside the
+# Q3 ring has about 50 cuts a level, and the one at the far end about 20, over a Metal5 strap that clears
 # the emitter lead.
 rect $m1to5 36.1 [expr {$q3y - 3.4}] 39.2 [expr {$q3y + 0.6}]
-rect m5 35.6 [expr {$q3y - 3.4}] 36.1 [expr {$q3y + 0.6}]
 rect m1 39.2 [expr {$q3y - 2.1}] 41.4 [expr {$q3y + 0.4}]
 rect m1 41.4 [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.02}]
 rect $m1to5 [expr {$xq + 8.95}] [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
 rect m5 39.2 [expr {$q3y - 2.4}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
 
-# base feed on the far side of the DC block
-rect m2 13.11 [expr {$q3y - 1.745}] 15.8 [expr {$q3y - 1.375}]
-rect {m2 m3 m4 m5 via2 via3 via4} 14.8 [expr {$q3y - 2.1}] 15.8 [expr {$q3y - 0.7}]
+# DC block turned over: top plate on the base, bottom plate on in
+# The Metal5 bottom plate then shields the base from the lossy substrate. The base path stays as short as
+# before, since the TopMetal1 strap lands on the stack that the plate used to touch. A ring around the
+# old plate would have pushed that stack into the Q3 ring and lengthened the base.
+rect {m6 via5} 36.1 [expr {$q3y - 3.4}] 39.2 [expr {$q3y + 0.6}]
+rect m6 34.5 [expr {$q3y - 3.4}] 36.1 [expr {$q3y + 0.6}]
+
+# base feed from RF up to the top plate, clear of the bottom plate on Metal5
+rect {m2 m3 m4 m5 via2 via3 via4} 13.1 [expr {$q3y - 2.1}] 14.3 [expr {$q3y - 0.7}]
+rect {m5 m6 via5} 12.3 [expr {$q3y - 2.5}] 14.35 [expr {$q3y - 0.5}]
+rect m6 14.35 [expr {$q3y - 2.5}] 15.6 [expr {$q3y - 0.5}]
 
 # Q3 collector to Q4 emitter
 rect m1 [expr {$xq - 0.925}] [expr {$q3y + 1.02}] [expr {$xq + 12.025}] [expr {$q3y + 2.3}]
@@ -186,9 +210,10 @@ rect m7 66.3 12.8 68.7 28.8
 rect m7 0 26.8 68.7 28.8
 pins out m7 0 26.8 2.8 28.8
 
-# input to the DC block
-rect m7 0 8.2 17.4 11.2
-rect {m6 m7 via6} 15.4 8.2 17.4 11.2
+# input down to the DC block's bottom plate, with the TopMetal1 pad 1.7 clear of the top plate
+rect m7 0 8.2 13.7 11.2
+rect {m5 m6 m7 via5 via6} 11.0 8.2 13.7 11.2
+rect m5 13.7 8.2 14.8 11.2
 pins in m7 0 8.2 2.8 11.2
 
 # bias feeds to the buses on the axis
