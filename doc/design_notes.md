@@ -128,7 +128,7 @@ The top level keeps the match of the cell and has Lload2 at 290 pH, the best wor
 
 ## The drawing hid what a capacitance-only extraction cannot see
 
-A reading of the drawn cells with the kit's PCell code found six faults that DRC, LVS and the extraction all passed. Each is repaired in the layout script, and the figures are from `signoff run` on the cell's own configuration.
+A reading of the drawn cells with the kit's PCell code found seven faults that DRC, LVS and the extraction all passed. Each is repaired in the layout script, and the figures are from `signoff run` on the cell's own configuration.
 
 | Fault | Repair | What it moved |
 |---|---|---|
@@ -138,6 +138,7 @@ A reading of the drawn cells with the kit's PCell code found six faults that DRC
 | The Q1 base bar was 0.78 µm of Metal1 fed from one end | widened to 1.38 µm and strapped on Metal2 along its length, and the Q2 bar widened to 0.98 µm; the Q3 bar is fed from both ends | about 1.9 to 0.9 Ω (Q1) and 3.7 to 0.8 Ω (Q3), hand estimates, since the extraction has no resistance |
 | The AGC ports were 31 µm apart and the stage-2 collectors 147 µm | stage-2 col ports on the axis side, where the agc abuts, with the output capacitors beside the collectors | no lead between the cells; the 14.5 µm port strip is 6.5 pH at the top level; col 13.6 to 11.0 fF; with the new base feeds stage2_gain at slow_hot went from -0.08 to -0.15 dB |
 | col_n crossed the agc on Metal3 and col_p on Metal4 | the layers swap halfway along each run | col to vdd 1.631 / 1.538 fF to 1.597 / 1.584 fF |
+| The 0.6 pF interstage block put its bottom plate on the Q3 base over untapped substrate | turned over: the top plate reaches the base stack by a TopMetal1 strap, and the bottom plate, now on in, sits inside a contacted vss ring under its margin | base to vss 11.6 to 9.5 fF, in to vss 3.7 to 7.3 fF; stage2_gain -0.150 to -0.160 dB at slow_hot; at the top level Sdd21 20.81 to 20.91 dB (tt) and 17.24 to 17.16 dB (slow_hot), NF 3.256 to 3.252 dB and 4.332 to 4.330 dB |
 
 The planted Metal4 shield under the input block adds 30.9 fF to each base with the smaller block, against 44.8 fF before, and costs 0.85 dB of block gain at slow_hot. The row stage1_gain was set again from the drawn 0.91 dB less 0.15 dB, to 0.76 dB, and the fault reads 0.06 dB there.
 
