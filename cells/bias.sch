@@ -76,12 +76,12 @@ the second pole toward crossover} 1300 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 -450 0 0 {name=Rcas w=2e-6 l=7.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -480 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 -420 0 0 {name=l30 sig_type=std_logic lab=vcas}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -250 0 0 {name=Mcas l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -250 0 0 {name=Mcas l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X as=30.6p ad=27.2p ps=186.12u pd=165.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1900 -280 0 0 {name=l200 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1860 -250 0 0 {name=l201 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1860 -250 0 0 {name=l201 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1900 -220 0 0 {name=l202 sig_type=std_logic lab=ncol}
-C {lab_pin.sym} 1900 -250 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 -250 0 0 {name=l203 sig_type=std_logic lab=vcas}
 C {sg13g2_pr/npn13G2.sym} 1880 0 0 0 {name=Qcas model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1900 -30 0 1 {name=l33 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1860 0 0 0 {name=l34 sig_type=std_logic lab=bcas}
@@ -95,9 +95,11 @@ C {lab_pin.sym} 2400 -480 0 0 {name=l39 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2400 -420 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {vcas = vdd - 0.27 V, tracks the supply} 1600 -700 0 0 0.3 0.3 {}
 T {Rcas 1.03k: Q2/Q4 Vce 1.16 V and Q1/Q3 0.53 V at slow_cold} 1600 -600 0 0 0.25 0.25 {}
-T {Mcas 40u/0.5u: holds the Qcas collector one Vgs
-under vcas, so Qcas stays under the 1.6 V
-vce_max with the reference absent} 1600 -160 0 0 0.25 0.25 {}
+T {Mcas 160u/0.5u PMOS, well on its source: holds the
+Qcas collector one Vsg under vcas, near the Q1 collector,
+and keeps Qcas under the 1.6 V vce_max with the reference
+absent. An NMOS diode here had its drain, vcas, 1.62 V
+above the substrate at 1.89 V} 1600 -160 0 0 0.25 0.25 {}
 T {Qcas: 0.25 mA, same 49.9k feed
 as the reference} 1560 80 0 0 0.25 0.25 {}
 T {Ccas 1.35 pF: vcas
