@@ -94,6 +94,19 @@ def rejection_db(portset, frequency=CENTER):
     )
 
 
+def conversion_rejection_db(portset, frequency=CENTER):
+    """Rejection under mode conversion of one setting: |Sdd21| less |Sdc21| in dB.
+
+    Sdc21 is the differential output for a common-mode drive, which a symmetric circuit does
+    not have, so this is the figure that mismatch between the halves sets.
+    """
+    where = f"setting {portset.setting} (dc)"
+    sdc21 = value_at(portset.dd.f, portset.dc[:, 1, 0], frequency, where)
+    if not np.isfinite(sdc21):
+        raise DataError(f"{where}: NaN Sdc21")
+    return transmission_db(portset, mode="dd", frequency=frequency) - float(db(sdc21))
+
+
 def worst_transmission_db(portsets, to_port=1, from_port=2, mode="dd", frequency=CENTER):
     """Largest |S_to,from| in dB at one frequency over all settings (default: reverse isolation)."""
     best = None

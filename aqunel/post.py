@@ -3,6 +3,7 @@
 Usage, from the project root::
 
     python3 -m aqunel.post lna_sp <folder>
+    python3 -m aqunel.post lna_mismatch <folder>
     python3 -m aqunel.post lna_noise <folder> [--freq HZ]
     python3 -m aqunel.post lna_tone <folder> [--freq HZ] [--window SECONDS] [--levels DBM,... --segment SECONDS]
     python3 -m aqunel.post bias_step <folder> [--edge SECONDS] [--final START STOP]
@@ -15,6 +16,11 @@ lna_sp
     ``ac_<setting>_<port>.txt`` for every setting agcN and every port in_p,
     in_n, out_p, out_n. Scale ``frequency``, complex ``v(in_p) v(in_n)
     v(out_p) v(out_n)``. agc0 is maximum gain, the highest N minimum gain.
+
+lna_mismatch
+    ``ac_agc0_<port>.txt`` as for lna_sp, maximum gain only. Prints the
+    rejection under mode conversion (Sdd21 less Sdc21), Sdd21 and the output
+    imbalance of a differential drive, |S31 - S32| against |S41 - S42|.
 
 lna_noise
     ``noise.txt``: scale ``frequency``, real ``inoise_spectrum`` in V/sqrt(Hz).
@@ -178,6 +184,20 @@ def post_lna_sp(folder):
     return lines
 
 
+# mismatch
+def post_lna_mismatch(folder, frequency=figures.CENTER):
+    lines = Lines()
+    portset = load_settings(folder, ["agc0"])["agc0"]
+    se = portset.se
+    where = f"{folder} (agc0)"
+    out_p = value_at(se.f, se.s[:, 2, 0] - se.s[:, 2, 1], frequency, where)
+    out_n = value_at(se.f, se.s[:, 3, 0] - se.s[:, 3, 1], frequency, where)
+    lines.figure("cmrr_mismatch_db", figures.conversion_rejection_db(portset, frequency))
+    lines.figure("gain_db", figures.transmission_db(portset, frequency=frequency))
+    lines.figure("imbalance_db", 20 * np.log10(abs(out_p) / abs(out_n)))
+    return lines
+
+
 # noise
 def post_lna_noise(folder, frequency):
     lines = Lines()
@@ -337,6 +357,10 @@ def parse_args(argv):
     sp = benches.add_parser("lna_sp", help="S-parameters, stability and AGC range")
     sp.add_argument("folder")
 
+    mismatch = benches.add_parser("lna_mismatch", help="rejection under mode conversion and output imbalance")
+    mismatch.add_argument("folder")
+    mismatch.add_argument("--freq", type=spice_number, default=figures.CENTER, help="default 24g")
+
     noise = benches.add_parser("lna_noise", help="noise figure")
     noise.add_argument("folder")
     noise.add_argument("--freq", type=spice_number, default=figures.CENTER, help="default 24g")
@@ -369,6 +393,8 @@ def main(argv=None):
     try:
         if args.bench == "lna_sp":
             lines = post_lna_sp(args.folder)
+        elif args.bench == "lna_mismatch":
+            lines = post_lna_mismatch(args.folder, args.freq)
         elif args.bench == "lna_noise":
             lines = post_lna_noise(args.folder, args.freq)
         elif args.bench == "lna_tone":

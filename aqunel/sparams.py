@@ -24,12 +24,14 @@ _AC_NAME = re.compile(r"ac_(.+)_(" + "|".join(PORTS) + r")\.txt")
 
 @dataclass(frozen=True)
 class PortSet:
-    """One setting: single-ended 4-port, differential 2-port and common-mode 2-port."""
+    """One setting: single-ended 4-port, differential and common-mode 2-ports, and the
+    common-to-differential conversion block ``dc`` as an (n, 2, 2) array."""
 
     setting: str
     se: skrf.Network
     dd: skrf.Network
     cc: skrf.Network
+    dc: np.ndarray
 
 
 def ac_path(folder, setting, port):
@@ -98,12 +100,17 @@ def read_ac_setting(folder, setting):
     )
 
 
-def mixed_mode(network):
-    """Split a 4-port in PORTS order into its Sdd (z0 100) and Scc (z0 25) 2-ports."""
+def _generalized_mixed(network):
     # se2gmm pairs ports (0, 1) and (2, 3) and orders the result d1 d2 c1 c2, so
     # PORTS order already gives differential port 1 = in and port 2 = out.
     mixed = network.copy()
     mixed.se2gmm(p=2)
+    return mixed
+
+
+def mixed_mode(network):
+    """Split a 4-port in PORTS order into its Sdd (z0 100) and Scc (z0 25) 2-ports."""
+    mixed = _generalized_mixed(network)
     dd = mixed.subnetwork([0, 1])
     cc = mixed.subnetwork([2, 3])
     dd.name = f"{network.name}_dd"
@@ -111,10 +118,15 @@ def mixed_mode(network):
     return dd, cc
 
 
+def conversion(network):
+    """Sdc of a 4-port in PORTS order: differential response to a common-mode drive, (n, 2, 2)."""
+    return _generalized_mixed(network).s[:, 0:2, 2:4].copy()
+
+
 def load_setting(folder, setting):
     se = read_ac_setting(folder, setting)
     dd, cc = mixed_mode(se)
-    return PortSet(setting, se, dd, cc)
+    return PortSet(setting, se, dd, cc, conversion(se))
 
 
 def load_settings(folder, settings=None):

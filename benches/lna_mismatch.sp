@@ -1,4 +1,4 @@
-Aqunel lna_mismatch: output imbalance of a differential drive at 24 GHz, one mismatch sample
+Aqunel lna_mismatch: four-port AC at 24 GHz and maximum gain, and the split of each stage's current, one mismatch sample
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
@@ -14,19 +14,39 @@ rstep2 step2_drive step2_n 1k
 vstep3 step3_drive 0 {vdd}
 rstep3 step3_drive step3_n 1k
 
-vsrc_p src_p 0 dc 0 ac 0.5
-rsrc_p src_p in_p 50
-vsrc_n src_n 0 dc 0 ac 0.5 180
-rsrc_n src_n in_n 50
-rload_p out_p 0 50
-rload_n out_n 0 50
+* 50 ohm ports
+vin_p in_p_drive 0 dc 0 ac 0
+rin_p in_p_drive in_p 50
+vin_n in_n_drive 0 dc 0 ac 0
+rin_n in_n_drive in_n 50
+vout_p out_p_drive 0 dc 0 ac 0
+rout_p out_p_drive out_p 50
+vout_n out_n_drive 0 dc 0 ac 0
+rout_n out_n_drive out_n 50
 
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
 
 .control
-ac lin 1 24G 24G
-let imbalance_db = db(v(out_p)) - db(v(out_n))
-let gain_db = db(v(out_p) - v(out_n))
-print imbalance_db gain_db
+set wr_singlescale
+set wr_vecnames
+
+* half currents from the DC drops across the equal load losses, as a percentage of their mean
+op
+let drop1_p = v(xdut.xfront.tap1) - v(xdut.xfront.col1_p)
+let drop1_n = v(xdut.xfront.tap1) - v(xdut.xfront.col1_n)
+let drop2_p = v(xdut.xback.tap2) - v(xdut.xback.load2_p)
+let drop2_n = v(xdut.xback.tap2) - v(xdut.xback.load2_n)
+let split1_pct = 200 * (drop1_p - drop1_n) / (drop1_p + drop1_n)
+let split2_pct = 200 * (drop2_p - drop2_n) / (drop2_p + drop2_n)
+print split1_pct split2_pct
+
+foreach port in_p in_n out_p out_n
+  alter v$port ac = 1
+  ac lin 1 24G 24G
+  set name = ac_agc0_{$port}.txt
+  wrdata $name v(in_p) v(in_n) v(out_p) v(out_n)
+  alter v$port ac = 0
+  destroy
+end
 .endc
 .end
