@@ -9,7 +9,7 @@ Usage, from the project root, after the signoff sim runs of ``make backoff``::
 (tt, lossless Trans1) and writes backoff.csv and backoff.png there. ``point`` is the post of the
 backoff bench. The chosen length is the default len1 of spice/aqunel.spice, and the NFmin-matched
 length is the one where the lossless Trans1 gives the least NF. The sweep fails if the chosen length
-does not beat the NFmin-matched one on NF at Q = 7, or misses -8 dB of S11 at any corner.
+does not beat the NFmin-matched one on NF at Q = 7, or misses the specification's S11 bound at any corner.
 """
 
 import argparse
@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .config import limit
 from .figures import CENTER
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .post import Lines
@@ -33,7 +34,6 @@ BENCH = "backoff"
 Q = 7
 LOSSLESS_Q = 1e9
 RUNS = {Q: "q7", LOSSLESS_Q: "lossless"}
-S11_LIMIT_DB = -8.0
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
 
@@ -98,8 +98,8 @@ def failures(best, picked):
     if picked is not best and picked["nf_db"] >= best["nf_db"]:
         found.append(f"the chosen {picked['length_um']:g} um gives {picked['nf_db']:.2f} dB, "
                      f"not less than {best['nf_db']:.2f} dB at the NFmin-matched {best['length_um']:g} um")
-    if misses := [corner for corner in CORNERS if picked[f"s11_{corner}_db"] > S11_LIMIT_DB]:
-        found.append(f"the chosen length misses S11 of {S11_LIMIT_DB} dB at {', '.join(misses)}")
+    if misses := [corner for corner in CORNERS if picked[f"s11_{corner}_db"] > limit("s11", "max")]:
+        found.append(f"the chosen length misses S11 of {limit('s11', 'max')} dB at {', '.join(misses)}")
     return found
 
 
@@ -134,7 +134,7 @@ def plot(rows, best, picked, path):
     top.grid(alpha=0.3)
     for corner in CORNERS:
         bottom.plot(length, [row[f"s11_{corner}_db"] for row in rows], ".-", label=corner)
-    bottom.axhline(S11_LIMIT_DB, color="k", lw=1, ls=":")
+    bottom.axhline(limit("s11", "max"), color="k", lw=1, ls=":")
     for row, colour in ((best, "tab:red"), (picked, "tab:green")):
         bottom.axvline(row["length_um"], color=colour, lw=1)
     bottom.set_xlabel("Trans1 length (um)")

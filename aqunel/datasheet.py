@@ -20,13 +20,12 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .config import MODELS, ROOT, drawn_cells
+from .config import MODELS, ROOT, drawn_cells, limit, project_limit
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import band_mask, db, load_settings, rollett, value_at
 from .wrdata import DataError
 
 CONFIG = "corners/datasheet.toml"
-LIMITS = ROOT / "signoff" / "aqunel.limits.toml"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 SP_BENCH = "lna_sp"
 NOISE_BENCH = "lna_noise_band"
@@ -174,20 +173,6 @@ def sheet_table(corners):
     for row, (label, style) in SHEET_ROWS.items():
         lines.append(f"| {row} | {label} | " + " | ".join(style.format(values[name][row]) for name in values) + " |")
     return lines
-
-
-def limit(row, key, path=LIMITS):
-    """A bound of one row of the specification, from the locked limits file."""
-    with open(path, "rb") as stream:
-        rows = {spec["name"]: spec for spec in tomllib.load(stream).get("spec", [])}
-    if row not in rows or key not in rows[row]:
-        raise DataError(f"{path}: row {row} has no {key}")
-    return float(rows[row][key])
-
-
-def project_limit(row, key):
-    """A bound of one of the project's own rows, from the sign-off configuration."""
-    return limit(row, key, ROOT / MODELS)
 
 
 # plots
