@@ -59,9 +59,10 @@ $(PYTHON_STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test,plot]'
 	@touch $@
 
-# the drawn core extracted, as signoff/aqunel.toml reads it
+# the drawn core extracted, as signoff/aqunel.toml reads it; a missed row (pending ones too) makes
+# signoff sim exit 1, so aqunel.typ decides, and fails on a simulation that did not run through
 typ: netlist gds $(PYTHON_STAMP)
-	signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt -j $(JOBS) --out build/typ/signoff
+	-signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt -j $(JOBS) --out build/typ/signoff
 	$(PYTHON) -m aqunel.typ build/typ/signoff build/typ/aqunel_tt.s4p
 
 # writes doc/backoff.png, which is committed

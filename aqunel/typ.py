@@ -4,9 +4,14 @@ Usage, from the project root::
 
     signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt --out build/typ/signoff
     python3 -m aqunel.typ build/typ/signoff build/typ/aqunel_tt.s4p
+
+signoff sim exits non-zero when a row is missed, including a row on the pending list, so make
+goes on past it and this step decides. It fails when a run folder, a data file or the ngspice log
+of either bench is missing, or when a log has an ngspice error line.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +20,16 @@ from .report import build_report, run_folder, write_touchstone
 from .wrdata import DataError
 
 CORNER = "tt"
+NGSPICE_ERROR = re.compile(r"^\s*Error\b.*$", re.MULTILINE)
+
+
+def check_log(folder):
+    """Refuse a run whose ngspice log is missing or holds an error line."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise DataError(f"{log}: no ngspice log")
+    if error := NGSPICE_ERROR.search(log.read_text(errors="replace")):
+        raise DataError(f"{log}: the simulation failed: {error.group(0).strip()}")
 
 
 def source_line(cells):
@@ -34,6 +49,7 @@ def main(argv=None):
         for folder in (sp, noise):
             if not folder.is_dir():
                 raise DataError(f"{folder}: no such run folder")
+            check_log(folder)
         cells = drawn_cells()
         portset, lines = build_report(sp, noise_path=noise / "noise.txt")
         write_touchstone(portset, args.touchstone, source=source_line(cells))

@@ -32,6 +32,7 @@ def _run_ngspice(deck, dut, folder):
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     assert result.returncode == 0, f"ngspice {deck} failed:\n{result.stdout}\n{result.stderr}"
+    (folder / "run.log").write_text(result.stdout + result.stderr)
     return folder
 
 

@@ -136,3 +136,21 @@ def test_typ_fails_on_a_garbled_noise_file(capsys, tmp_path, typ_runs):
     assert typ.main([str(typ_runs), str(target)]) == 1
     assert "not a number" in capsys.readouterr().err
     assert not target.exists()
+
+
+# a bench that failed still leaves its data files behind it, so the log decides
+@pytest.mark.parametrize("bench", ["lna_sp", "lna_noise"])
+def test_typ_fails_on_an_ngspice_error(capsys, tmp_path, typ_runs, bench):
+    log = typ_runs / "spec" / bench / "tt" / "run.log"
+    log.write_text(log.read_text() + "\nError: The operating point could not be simulated successfully.\n")
+    target = tmp_path / "aqunel_tt.s4p"
+    assert typ.main([str(typ_runs), str(target)]) == 1
+    assert "operating point" in capsys.readouterr().err
+    assert not target.exists()
+
+
+def test_typ_fails_without_a_log(capsys, tmp_path, typ_runs):
+    (typ_runs / "spec" / "lna_noise" / "tt" / "run.log").unlink()
+    target = tmp_path / "aqunel_tt.s4p"
+    assert typ.main([str(typ_runs), str(target)]) == 1
+    assert "no ngspice log" in capsys.readouterr().err
