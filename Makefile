@@ -17,7 +17,7 @@ JOBS ?= 4
 MAIN_CORNERS := tt,slow_hot,slow_cold,fast_cold
 BACKOFF_LENGTHS := 600u,700u,800u,900u,1000u,1100u,1200u,1300u,1400u,1500u,1600u,1700u,1800u,1900u,2000u
 
-.PHONY: all netlist gds layout typ backoff corners model strong datasheet check test signoff clean
+.PHONY: all netlist gds layout typ backoff corners model mismatch strong datasheet check test signoff clean
 
 all: netlist
 
@@ -85,6 +85,15 @@ model: netlist gds $(PYTHON_STAMP)
 	signoff sim signoff/aqunel.toml model --corner $(MAIN_CORNERS) -j $(JOBS) --out build/model/sim
 	signoff sim corners/model.toml two_tone --corner $(MAIN_CORNERS) -j $(JOBS) --out build/model/two_tone
 	$(PYTHON) -m aqunel.model_report build/model
+
+# the rejection under mismatch over 100 samples at tt, NF and gain at slow_hot on 30 of the same seeds,
+# outside CI; missed rows make signoff sim exit 1, so aqunel.mismatch decides
+mismatch: netlist gds $(PYTHON_STAMP)
+	rm -rf build/mismatch
+	-signoff sim corners/mismatch.toml lna_mismatch --corner tt --samples 100 -j $(JOBS) --out build/mismatch/tt
+	-signoff sim corners/mismatch.toml lna_mismatch lna_noise --corner slow_hot --samples 30 -j $(JOBS) \
+		--out build/mismatch/slow_hot
+	$(PYTHON) -m aqunel.mismatch build/mismatch --samples 100 --hot-samples 30
 
 # the strong-input run and the absolute maximum input at fast_cold and slow_cold, outside CI
 strong: netlist gds $(PYTHON_STAMP)
