@@ -140,6 +140,15 @@ def stability_envelope(portsets, mode):
     return grid, least_k, greatest_delta
 
 
+def common_mode_peak(portset, low, high):
+    """Largest Scc21 in dB between low and high, and its frequency in GHz."""
+    network = portset.cc
+    mask = band_mask(network.f, low, high, where=f"{network.name} Scc21")
+    gain = db(network.s[mask, 1, 0])
+    index = int(np.argmax(gain))
+    return float(gain[index]), float(network.f[mask][index] / 1e9)
+
+
 def sheet_figures(corner):
     """The figures that repeat a row of the specification, by row name."""
     top = corner.portsets[corner.settings[0]]
@@ -149,6 +158,9 @@ def sheet_figures(corner):
         "nf": nf_at(corner),
         "nf_band": nf_worst,
         "s11": figures.worst_reflection_db(corner.portsets).value,
+        "scc11": figures.worst_reflection_db(corner.portsets, mode="cc").value,
+        "cm_peak_below": common_mode_peak(top, 1e9, figures.MATCH_BAND[0]),
+        "cm_peak_above": common_mode_peak(top, figures.MATCH_BAND[1], 60e9),
         "stability_k": figures.min_k(corner.portsets).value,
         "stability_delta": figures.max_delta(corner.portsets).value,
     }
@@ -159,6 +171,9 @@ SHEET_ROWS = {
     "nf": ("NF at 24 GHz (dB)", "{:.2f}"),
     "nf_band": ("Worst NF, 23.5 to 24.5 GHz (dB)", "{:.2f}"),
     "s11": ("Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB)", "{:.2f}"),
+    "scc11": ("Worst Scc11, 23.5 to 24.5 GHz, every AGC setting (dB)", "{:.2f}"),
+    "cm_peak_below": ("Common-mode gain peak below the band, Scc21 at maximum gain", "{:.1f} dB at {:.2f} GHz"),
+    "cm_peak_above": ("Common-mode gain peak above the band, Scc21 at maximum gain", "{:.1f} dB at {:.2f} GHz"),
     "stability_k": ("Least K, 1 to 60 GHz, dd and cc", "{:.2f}"),
     "stability_delta": ("Greatest \\|Δ\\|, 1 to 60 GHz, dd and cc", "{:.4f}"),
 }
@@ -171,7 +186,9 @@ def sheet_table(corners):
         "|---|---|" + "---|" * len(values),
     ]
     for row, (label, style) in SHEET_ROWS.items():
-        lines.append(f"| {row} | {label} | " + " | ".join(style.format(values[name][row]) for name in values) + " |")
+        cells = [style.format(*value) if isinstance(value, tuple) else style.format(value)
+                 for value in (values[name][row] for name in values)]
+        lines.append(f"| {row} | {label} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -229,6 +246,7 @@ def plot_sparams(corners):
         rejection_axis.plot(frequency, db(dd.s[:, 1, 0]) - db(cc.s[:, 1, 0]), color=colour, lw=1.2)
         match_axis.plot(frequency, db(dd.s[:, 0, 0]), color=colour, lw=1.2)
         match_axis.plot(frequency, db(dd.s[:, 1, 1]), color=colour, lw=1.0, ls="--")
+        match_axis.plot(frequency, db(cc.s[:, 0, 0]), color=colour, lw=0.8, ls=":")
 
     low, high = figures.MATCH_BAND
     for axis in axes:
@@ -239,11 +257,12 @@ def plot_sparams(corners):
     match_axis.hlines(limit("s11", "max"), low / 1e9, high / 1e9, colors="k", lw=3, label="Sdd11 specification")
     match_axis.plot([], [], "k-", lw=1.2, label="Sdd11")
     match_axis.plot([], [], "k--", lw=1.0, label="Sdd22")
+    match_axis.plot([], [], "k:", lw=0.8, label="Scc11")
     gain_axis.set_ylabel("Sdd21, Scc21 (dB)", fontsize=9)
     gain_axis.set_ylim(-40, 35)
     rejection_axis.set_ylabel("Sdd21 - Scc21 (dB)", fontsize=9)
     rejection_axis.set_ylim(-10, 60)
-    match_axis.set_ylabel("Sdd11, Sdd22 (dB)", fontsize=9)
+    match_axis.set_ylabel("Sdd11, Sdd22, Scc11 (dB)", fontsize=9)
     match_axis.set_xlabel("Frequency (GHz)", fontsize=9)
     match_axis.set_xlim(0, 60)
     gain_axis.legend(fontsize=7, ncol=3, loc="lower right")

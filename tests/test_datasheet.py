@@ -212,3 +212,19 @@ def test_row_bounds_come_from_their_own_files(tmp_path):
         datasheet.limit("cmrr", "max", limits)
     with pytest.raises(DataError, match="row cmrr has no min"):
         datasheet.limit("cmrr", "min")
+
+
+# the common-mode gain peaks either side of the band, with their frequencies, in both orders
+@pytest.mark.parametrize("below, above", [(0.9, 0.4), (0.4, 0.9)])
+def test_common_mode_peaks(tmp_path, ac_setting, balanced, make_two_port, below, above):
+    cc_gain = np.full(len(GRID), 0.05, dtype=complex)
+    cc_gain[np.isclose(GRID, 11e9)] = below
+    cc_gain[np.isclose(GRID, 32e9)] = above
+    cc_gain[np.isclose(GRID, 24e9)] = 2.0
+    dd = make_two_port(s21=3.0, s12=0.01)
+    ac_setting(tmp_path, "agc0", balanced(dd, make_two_port(s21=cc_gain, s12=0.01)))
+    portset = datasheet.load_settings(tmp_path)["agc0"]
+    level, where = datasheet.common_mode_peak(portset, 1e9, 23.5e9)
+    assert level == pytest.approx(20 * np.log10(below), abs=1e-6) and where == pytest.approx(11.0)
+    level, where = datasheet.common_mode_peak(portset, 24.5e9, 60e9)
+    assert level == pytest.approx(20 * np.log10(above), abs=1e-6) and where == pytest.approx(32.0)
