@@ -15,9 +15,12 @@ A smaller block raises the input Q and costs NF.} -1400 200 0 0 0.3 0.3 {}
 T {base feed 5.0 k
 Same Ib*R as the 50 k feed of the reference design,
 which has one tenth of the emitters.} -1400 290 0 0 0.3 0.3 {}
-T {Q1 input pair, Nx=10 at 2.5 mA
-0.25 mA per emitter
-Q2 cascode, sized as Q1} -150 210 0 0 0.3 0.3 {}
+T {Q2 cascode, Nx=10 at 2.5 mA
+0.25 mA per emitter} -150 210 0 0 0.3 0.3 {}
+T {Q1 input pair, five Nx=2 a side at 2.5 mA
+Five instances match better than one Nx=10,
+because the kit's mismatch model draws once per instance,
+whatever its Nx.} -1100 540 0 0 0.3 0.3 {}
 T {vdd decoupling, 4 x 1.35 pF
 The common mode needs a stiff vdd to keep K > 1.} -350 720 0 0 0.3 0.3 {}
 T {collector clamp, 2 x Nx=1 antiparallel
@@ -25,9 +28,7 @@ A strong input swings the Q2 collectors past the 1.6 V
 Vce limit of npn13G2. Lload1 is tuned to 228 pH with them in place.} -20 -470 0 0 0.3 0.3 {}
 N -180 -120 -180 -90 {lab=col_p}
 N -180 -60 -110 -60 {lab=vss}
-N -180 130 -180 160 {lab=emit_p}
-N -180 100 -110 100 {lab=vss}
-N -180 -30 -180 70 {lab=mid_p}
+N -180 -30 -180 20 {lab=mid_p}
 N -440 -210 -440 -190 {lab=cas_p}
 N -440 -130 -440 -110 {lab=dcp}
 N -440 70 -440 90 {lab=in_p}
@@ -40,9 +41,7 @@ N -700 70 -700 90 {lab=vbias}
 N -700 150 -700 170 {lab=base_p}
 N 180 -120 180 -90 {lab=col_n}
 N 110 -60 180 -60 {lab=vss}
-N 180 130 180 160 {lab=emit_n}
-N 110 100 180 100 {lab=vss}
-N 180 -30 180 70 {lab=mid_n}
+N 180 -30 180 20 {lab=mid_n}
 N 440 -210 440 -190 {lab=cas_n}
 N 440 -130 440 -110 {lab=dcn}
 N 440 70 440 90 {lab=in_n}
@@ -67,6 +66,36 @@ N -80 -310 -30 -310 {lab=vss}
 N 80 -360 80 -340 {lab=col_n}
 N 80 -280 80 -260 {lab=col_p}
 N 30 -310 80 -310 {lab=vss}
+N -200 410 -200 380 {lab=mid_p}
+N -200 470 -200 500 {lab=emit_p}
+N -200 440 -160 440 {lab=vss}
+N -420 410 -420 380 {lab=mid_p}
+N -420 470 -420 500 {lab=emit_p}
+N -420 440 -380 440 {lab=vss}
+N -640 410 -640 380 {lab=mid_p}
+N -640 470 -640 500 {lab=emit_p}
+N -640 440 -600 440 {lab=vss}
+N -860 410 -860 380 {lab=mid_p}
+N -860 470 -860 500 {lab=emit_p}
+N -860 440 -820 440 {lab=vss}
+N -1080 410 -1080 380 {lab=mid_p}
+N -1080 470 -1080 500 {lab=emit_p}
+N -1080 440 -1040 440 {lab=vss}
+N 200 410 200 380 {lab=mid_n}
+N 200 470 200 500 {lab=emit_n}
+N 160 440 200 440 {lab=vss}
+N 420 410 420 380 {lab=mid_n}
+N 420 470 420 500 {lab=emit_n}
+N 380 440 420 440 {lab=vss}
+N 640 410 640 380 {lab=mid_n}
+N 640 470 640 500 {lab=emit_n}
+N 600 440 640 440 {lab=vss}
+N 860 410 860 380 {lab=mid_n}
+N 860 470 860 500 {lab=emit_n}
+N 820 440 860 440 {lab=vss}
+N 1080 410 1080 380 {lab=mid_n}
+N 1080 470 1080 500 {lab=emit_n}
+N 1040 440 1080 440 {lab=vss}
 C {iopin.sym} -1560 -420 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -1560 -390 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -1560 -360 0 0 {name=p3 lab=emit_p}
@@ -78,14 +107,22 @@ C {iopin.sym} -1560 -210 0 0 {name=p8 lab=vcas}
 C {iopin.sym} -1560 -180 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -1560 -150 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} -200 -60 0 0 {name=Q2P model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} -200 100 0 0 {name=Q1P model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} -220 440 0 0 {name=Q1P1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -440 440 0 0 {name=Q1P2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -660 440 0 0 {name=Q1P3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -880 440 0 0 {name=Q1P4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -1100 440 0 0 {name=Q1P5 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/cap_cmim.sym} -440 -160 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -440 120 0 0 {name=CBP model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -700 -250 0 1 {name=RCP w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 -90 0 1 {name=RDP w=60e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -700 120 0 1 {name=RFP w=0.5e-6 l=9.44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 200 -60 0 1 {name=Q2N model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/npn13G2.sym} 200 100 0 1 {name=Q1N model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 220 440 0 1 {name=Q1N1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 440 440 0 1 {name=Q1N2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 660 440 0 1 {name=Q1N3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 880 440 0 1 {name=Q1N4 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1100 440 0 1 {name=Q1N5 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/cap_cmim.sym} 440 -160 0 1 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 440 120 0 1 {name=CBN model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 -250 0 0 {name=RCN w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -98,9 +135,6 @@ C {sg13g2_pr/cap_cmim.sym} 330 620 0 0 {name=CD4 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} -180 -120 0 1 {name=l1 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} -220 -60 0 0 {name=l2 sig_type=std_logic lab=cas_p}
 C {lab_pin.sym} -110 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -220 100 0 0 {name=l4 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} -180 160 0 1 {name=l5 sig_type=std_logic lab=emit_p}
-C {lab_pin.sym} -110 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 20 0 1 {name=l7 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} -440 -210 0 0 {name=l8 sig_type=std_logic lab=cas_p}
 C {lab_pin.sym} -440 -110 0 0 {name=l9 sig_type=std_logic lab=dcp}
@@ -115,9 +149,6 @@ C {lab_pin.sym} -700 170 0 1 {name=l17 sig_type=std_logic lab=base_p}
 C {lab_pin.sym} 180 -120 0 0 {name=l26 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 220 -60 0 1 {name=l27 sig_type=std_logic lab=cas_n}
 C {lab_pin.sym} 110 -60 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 100 0 1 {name=l29 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=emit_n}
-C {lab_pin.sym} 110 100 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 20 0 0 {name=l32 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 440 -210 0 1 {name=l33 sig_type=std_logic lab=cas_n}
 C {lab_pin.sym} 440 -110 0 1 {name=l34 sig_type=std_logic lab=dcn}
@@ -147,3 +178,43 @@ C {lab_pin.sym} 80 -360 0 0 {name=l63 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 120 -310 0 1 {name=l64 sig_type=std_logic lab=col_n}
 C {lab_pin.sym} 80 -260 0 0 {name=l65 sig_type=std_logic lab=col_p}
 C {lab_pin.sym} 30 -310 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -240 440 0 0 {name=l67 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} -200 380 0 1 {name=l68 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -160 440 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -200 500 0 1 {name=l70 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} -460 440 0 0 {name=l71 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} -420 380 0 1 {name=l72 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -380 440 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 500 0 1 {name=l74 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} -680 440 0 0 {name=l75 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} -640 380 0 1 {name=l76 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -600 440 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -640 500 0 1 {name=l78 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} -900 440 0 0 {name=l79 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} -860 380 0 1 {name=l80 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -820 440 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -860 500 0 1 {name=l82 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} -1120 440 0 0 {name=l83 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} -1080 380 0 1 {name=l84 sig_type=std_logic lab=mid_p}
+C {lab_pin.sym} -1040 440 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1080 500 0 1 {name=l86 sig_type=std_logic lab=emit_p}
+C {lab_pin.sym} 240 440 0 1 {name=l87 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 200 380 0 0 {name=l88 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 160 440 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 500 0 0 {name=l90 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 460 440 0 1 {name=l91 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 420 380 0 0 {name=l92 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 380 440 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 500 0 0 {name=l94 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 680 440 0 1 {name=l95 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 640 380 0 0 {name=l96 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 600 440 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 500 0 0 {name=l98 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 900 440 0 1 {name=l99 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 860 380 0 0 {name=l100 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 820 440 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 500 0 0 {name=l102 sig_type=std_logic lab=emit_n}
+C {lab_pin.sym} 1120 440 0 1 {name=l103 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 1080 380 0 0 {name=l104 sig_type=std_logic lab=mid_n}
+C {lab_pin.sym} 1040 440 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 500 0 0 {name=l106 sig_type=std_logic lab=emit_n}
