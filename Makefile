@@ -35,7 +35,8 @@ build/layout/npn13G2_nx%.gds: layout/npn.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/npn.py $* build/layout
 
-build/layout/stage1.gds: layout/stage1.tcl build/layout/npn13G2_nx10.gds build/layout/npn13G2_nx1.gds
+build/layout/stage1.gds: layout/stage1.tcl build/layout/npn13G2_nx10.gds build/layout/npn13G2_nx2.gds \
+	build/layout/npn13G2_nx1.gds
 build/layout/stage2.gds: layout/stage2.tcl build/layout/npn13G2_nx7.gds
 build/layout/agc.gds: layout/agc.tcl
 

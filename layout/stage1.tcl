@@ -3,11 +3,12 @@
 # draw_half is run once per side. Its u runs from the outer edge (u = 0) to the axis (u = $half),
 # and mirror turns u into x, so the p half lies left of x = 0 and the n half is its mirror image.
 
-set half 101.0
+set half 116.8
 
 set folder [file normalize build/layout]
 gds readonly true
 gds read $folder/npn13G2_nx10.gds
+gds read $folder/npn13G2_nx2.gds
 gds read $folder/npn13G2_nx1.gds
 load stage1
 
@@ -84,8 +85,11 @@ proc port_label {name layer u y index} {
 }
 
 # devices
-set npn npn13G2_nx10
+# Q1 is five Nx=2 at a pitch of 7.65 um, so that neighbours share a ring side. Q2 is centred over them.
+set input npn13G2_nx2
+set cascode npn13G2_nx10
 set diode npn13G2_nx1
+set q1 {35.0 42.65 50.3 57.95 65.6}
 set rfeed [generate rppd {w 0.5 l 9.44 bar 0}]
 set rcas [generate rppd {w 2 l 1 bar 0}]
 set rdamp [generate rppd {w 60 l 0.5 bar 0}]
@@ -94,18 +98,20 @@ set ccas [generate cap_cmim {w 20 l 20}]
 set cdec [generate cap_cmim {w 30 l 30}]
 
 proc draw_half {} {
-    global npn diode rfeed rcas rdamp cblock ccas cdec
+    global input cascode diode rfeed rcas rdamp cblock ccas cdec q1
 
-    # Q1 below, Q2 above, same orientation
-    place $npn 35.0 20.0
-    place $npn 35.0 28.2
+    # Q1 row below, Q2 above, same orientation
+    foreach u $q1 {
+        place $input $u 20.0
+    }
+    place $cascode 42.9 28.2
     place $cblock 17.625 15.1
-    place $rfeed 55.4 9.5
-    place $ccas 42.6 46.5
-    place $rcas 54.6 61.0
-    place $rdamp 59.0 34.0 90
-    place $cdec 77.6 17.5
-    place $cdec 77.6 49.5
+    place $rfeed 71.2 9.5
+    place $ccas 50.5 46.5
+    place $rcas 62.5 61.0
+    place $rdamp 74.8 34.0 90
+    place $cdec 93.4 17.5
+    place $cdec 93.4 49.5
 
     # in: CBP top plate out to the edge on TopMetal2
     rect metal6 0.3 12.1 7.3 18.1
@@ -116,113 +122,129 @@ proc draw_half {} {
     ring 4.75 2.225 30.5 27.975
     rect metal1 30.5 22.0 31.85 23.58
 
-    # base: down from the CBP bottom plate, Q1 base bar widened on Metal1 and strapped on Metal2
-    # The strap runs below the bar rather than over it, to keep it away from the emitter stack.
+    # base: down from the CBP bottom plate, Q1 base bars widened on Metal1 and strapped on Metal2
+    # The strap runs below the bars rather than over them, to keep it away from the emitter stacks.
+    # It is 1.8 um wide to hold down the base resistance of the longer row. Metal3 on top would halve
+    # that resistance, but its capacitance to vss and emit costs 0.07 dB of stage gain at slow_hot.
     rect metal5 28.8 17.6 33.8 21.8
     stack 1 5 30.7 17.6 33.8 21.8
-    rect metal1 33.6 17.6 52.625 18.98
-    rect metal2 33.6 16.6 55.58 17.9
-    rect via1 33.7 17.65 52.525 17.85
-    rect metal2 55.22 14.3 55.58 17.9
+    rect metal1 33.6 17.6 34.025 18.98
+    foreach u $q1 {
+        rect metal1 [expr {$u - 0.975}] 17.6 [expr {$u + 2.825}] 18.98
+        rect via1 [expr {$u - 0.875}] 17.65 [expr {$u + 2.725}] 17.85
+    }
+    rect metal2 33.6 16.1 71.38 17.9
+    rect metal2 71.02 14.3 71.38 17.9
 
-    # emitter: Q1 emitter bar up to TopMetal2, and down to the bottom edge
-    stack 2 5 34.075 19.215 52.575 20.77
-    rect metal6 33.9 18.99 52.7 21.0
-    rect via5 34.3 19.4 52.3 20.6
-    rect metal7 33.9 0.0 52.7 21.0
-    rect via6 34.0 19.05 52.6 20.95
+    # emitter: Q1 emitter bars up to TopMetal2, and down to the bottom edge
+    foreach u $q1 {
+        stack 2 5 [expr {$u - 0.925}] 19.215 [expr {$u + 2.775}] 20.77
+        rect via5 [expr {$u - 0.7}] 19.4 [expr {$u + 2.55}] 20.6
+    }
+    rect metal6 33.9 18.99 68.55 21.0
+    rect metal7 33.9 0.0 68.55 21.0
+    rect via6 34.0 19.05 68.45 20.95
 
-    # mid: Q1 collector bar to the Q2 emitter on one Metal2 plate
-    rect metal1 34.075 21.02 52.575 22.0
-    rect via1 34.2 21.1 52.45 21.9
-    rect metal2 34.075 21.02 52.575 28.97
+    # mid: Q1 collector bars to the Q2 emitter on one Metal2 plate
+    foreach u $q1 {
+        rect metal1 [expr {$u - 0.925}] 21.02 [expr {$u + 2.775}] 22.0
+        rect via1 [expr {$u - 0.8}] 21.1 [expr {$u + 2.65}] 21.9
+    }
+    rect metal2 34.075 21.02 68.375 22.8
+    rect metal2 41.975 21.02 60.475 28.97
 
     # col: Q2 collector bar up to TopMetal2, out to the edge
-    rect metal1 34.075 29.22 52.575 30.2
-    rect via1 34.2 29.32 52.45 30.1
-    stack 2 6 34.075 29.22 52.575 32.5
-    rect metal7 0.0 29.22 52.575 33.5
-    rect via6 34.2 29.3 52.45 32.4
+    rect metal1 41.975 29.22 60.475 30.2
+    rect via1 42.1 29.32 60.35 30.1
+    stack 2 6 41.975 29.22 60.475 32.5
+    rect metal7 0.0 29.22 60.475 33.5
+    rect via6 42.1 29.3 60.35 32.4
 
     # clamp: collector and base on col
     # The TopMetal2 run to the diode lies over the gap between the decoupling caps, to keep its
     # capacitance low.
-    place $diode 97.1 30.5
-    rect metal7 50.6 32.5 98.1 34.5
-    stack 1 6 96.1 32.5 98.1 34.5
-    rect via6 96.15 32.55 98.05 34.45
-    rect metal1 95.5 31.51 98.025 32.5
-    rect metal1 95.5 29.24 95.9 32.5
-    rect metal1 95.5 29.24 96.2 29.48
+    place $diode 112.9 30.5
+    rect metal7 58.5 32.5 113.9 34.5
+    stack 1 6 111.9 32.5 113.9 34.5
+    rect via6 111.95 32.55 113.85 34.45
+    rect metal1 111.3 31.51 113.825 32.5
+    rect metal1 111.3 29.24 111.7 32.5
+    rect metal1 111.3 29.24 112.0 29.48
 
     # clamp crossover: emitter to the far diode's collector stack
     # The two crossing wires can't be mirror images on one layer, so the p half draws its own on
     # Metal3 and the n half on Metal4, over the same outline.
     set cross [expr {$::side > 0 ? 3 : 4}]
-    stack 2 $cross 96.85 29.8 97.35 30.3
-    rect metal$cross 96.85 29.8 97.35 31.1
-    rect metal$cross 96.85 30.7 105.15 31.1
-    rect metal$cross 104.65 30.7 105.15 33.0
+    stack 2 $cross 112.65 29.8 113.15 30.3
+    rect metal$cross 112.65 29.8 113.15 31.1
+    rect metal$cross 112.65 30.7 120.95 31.1
+    rect metal$cross 120.45 30.7 120.95 33.0
 
     # cas: Q2 base bar widened on Metal1, out to the inner side, to CCP and RCP
-    rect metal1 34.025 26.2 53.4 27.18
-    rect metal1 53.0 25.9 55.6 28.4
-    rect via1 53.1 26.0 55.5 28.3
-    rect metal2 53.0 25.9 55.6 43.0
-    rect metal2 53.8 43.0 55.4 60.5
-    stack 2 6 53.6 38.0 55.6 43.0
-    rect metal6 52.0 38.0 55.6 43.0
+    rect metal1 41.925 26.2 61.3 27.18
+    rect metal1 60.9 25.9 63.5 28.4
+    rect via1 61.0 26.0 63.4 28.3
+    rect metal2 60.9 25.9 63.5 43.0
+    rect metal2 61.7 43.0 63.3 60.5
+    stack 2 6 61.5 38.0 63.5 43.0
+    rect metal6 59.9 38.0 63.5 43.0
 
     # dcp: CCP bottom plate over to the inner head of RDP
-    rect metal5 53.2 46.0 58.7 56.0
-    stack 2 5 57.4 46.0 58.7 56.0
+    rect metal5 61.1 46.0 74.5 56.0
+    stack 2 5 73.2 46.0 74.5 56.0
 
     # Q1 and Q2 ring taps
-    # The kit's npn13G2 draws its substrate ring without a contact. The Q1 ring is left bare along
-    # its base bar, to keep vss Metal1 off the base and out from under the emitter lead.
-    tap 31.85 22.0 32.35 23.58
-    tap 54.3 16.87 54.8 23.58
-    tap 31.85 25.07 32.35 31.78
-    tap 54.3 28.65 54.8 31.78
+    # The kit's npn13G2 draws its substrate ring without a contact. The Q1 rings are left bare along
+    # their base bars, to keep vss Metal1 off the base and out from under the emitter lead. The shared
+    # sides between the Q1 rings stop short of the base strap and meet the top side, which carries
+    # them to the outer taps.
+    tap 31.85 23.08 70.6 23.58
+    tap 31.85 22.0 32.35 23.08
+    tap 70.1 16.87 70.6 23.08
+    foreach u [lrange $q1 0 end-1] {
+        tap [expr {$u + 4.5}] 18.2 [expr {$u + 5.0}] 23.08
+    }
+    tap 39.75 25.07 40.25 31.78
+    tap 62.2 28.65 62.7 31.78
 
     # taps over to the RDP guard ring, the outer ones round the top of Q2
-    rect metal1 31.85 23.58 32.35 25.07
-    rect metal1 31.85 31.78 32.35 34.5
-    rect metal1 31.85 34.0 57.76 34.5
-    rect metal1 54.8 20.5 57.76 23.0
-    rect metal1 54.8 29.0 57.76 31.0
-    rect metal1 56.2 8.5 57.76 10.5
+    rect metal1 39.75 23.58 40.25 25.07
+    rect metal1 39.75 31.78 40.25 34.5
+    rect metal1 39.75 34.0 73.56 34.5
+    rect metal1 70.6 20.5 73.56 23.0
+    rect metal1 62.7 29.0 73.56 31.0
+    rect metal1 72.0 8.5 73.56 10.5
 
     # clamp ring taps, down to the vss plane
-    tap 93.95 27.37 100.25 27.87
-    tap 93.95 27.87 94.45 34.08
-    tap 99.75 27.87 100.25 34.08
-    stack 1 5 92.9 27.4 93.95 34.0
+    tap 109.75 27.37 116.05 27.87
+    tap 109.75 27.87 110.25 34.08
+    tap 115.55 27.87 116.05 34.08
+    stack 1 5 108.7 27.4 109.75 34.0
 
     # vss: RDP outer head and guard ring, down to the decoupling bottom plates
-    rect metal1 59.5 5.0 60.3 63.0
-    rect metal1 59.5 6.0 61.5 62.0
-    stack 1 5 60.4 6.0 61.5 62.0
-    rect metal5 61.5 6.0 62.0 62.0
-    rect metal5 62.0 0.0 93.6 65.1
-    rect metal5 93.6 0.0 $::half 26.0
-    rect metal5 93.6 38.0 $::half 65.1
-    rect metal1 56.0 60.0 57.84 62.0
+    rect metal1 75.3 5.0 76.1 63.0
+    rect metal1 75.3 6.0 77.3 62.0
+    stack 1 5 76.2 6.0 77.3 62.0
+    rect metal5 77.3 6.0 77.8 62.0
+    rect metal5 77.8 0.0 109.4 65.1
+    rect metal5 109.4 0.0 $::half 26.0
+    rect metal5 109.4 38.0 $::half 65.1
+    rect metal1 63.9 60.0 73.64 62.0
 
     # vdd: decoupling top plates joined at the axis
-    rect metal6 92.0 2.1 93.8 64.9
-    rect metal6 93.8 2.1 $::half 26.0
-    rect metal6 93.8 38.0 $::half 64.9
+    rect metal6 107.8 2.1 109.6 64.9
+    rect metal6 109.6 2.1 $::half 26.0
+    rect metal6 109.6 38.0 $::half 64.9
 
     # vbias rail along the bottom edge, clear of the emitter lead
-    rect metal2 54.8 0.3 56.0 4.7
-    stack 2 3 54.8 0.3 56.0 1.8
-    rect metal3 54.8 0.3 $::half 1.8
+    rect metal2 70.6 0.3 71.8 4.7
+    stack 2 3 70.6 0.3 71.8 1.8
+    rect metal3 70.6 0.3 $::half 1.8
 
     # vcas rail along the top edge
-    rect metal2 54.0 61.6 55.2 65.7
-    stack 2 3 54.0 64.2 55.2 65.7
-    rect metal3 54.0 64.2 $::half 65.7
+    rect metal2 61.9 61.6 63.1 65.7
+    stack 2 3 61.9 64.2 63.1 65.7
+    rect metal3 61.9 64.2 $::half 65.7
 }
 
 foreach side {1 -1} {
@@ -237,11 +259,11 @@ stack 6 7 [expr {$half - 1.6}] 38.0 [expr {$half + 1.6}] 64.9
 
 # ports, in the schematic's order
 port_label in_p metal7 1.0 15.0 1
-port_label emit_p metal7 43.3 1.0 3
+port_label emit_p metal7 51.225 1.0 3
 port_label col_p metal7 1.0 31.4 5
 set side -1
 port_label in_n metal7 1.0 15.0 2
-port_label emit_n metal7 43.3 1.0 4
+port_label emit_n metal7 51.225 1.0 4
 port_label col_n metal7 1.0 31.4 6
 port_label vbias metal3 $half 1.0 7
 port_label vcas metal3 $half 65.0 8
