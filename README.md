@@ -91,7 +91,7 @@ Each drawn cell is one Magic Tcl script in layout/, with its two halves mirrored
 
 | Cell | Size (µm) | Block row, extracted, worst corner |
 |---|---|---|
-| stage1 | 202.0 × 65.7 | gain to the collectors 0.91 dB at slow_hot (≥ 0.76) |
+| stage1 | 233.6 × 65.7 | gain to the collectors 0.85 dB at slow_hot (≥ 0.76) |
 | stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.15 dB at slow_hot (≥ -0.25) |
 | agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
 
