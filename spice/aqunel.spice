@@ -21,12 +21,13 @@ xt1n rfin_n in1_n vss line_q7 z0=75 len={len1} q={q1}
 
 * first stage
 xs1 in1_p in1_n emit1_p emit1_n col1_p col1_n vbias vcas vdd vss stage1
-* The emitter ports sit on the bottom edge of stage1, at the end of 20 um of TopMetal2 (18.8 um wide,
-* about 5.4 pH) that the extraction does not see. The lead is modelled here and comes off Le1.
-xlead1p emit1_p le1_p ind_q7 l=5.4p
-xlead1n emit1_n le1_n ind_q7 l=5.4p
-xle1p le1_p vss ind_q7 l=19.6p
-xle1n le1_n vss ind_q7 l=19.6p
+* The emitter ports sit on the bottom edge of stage1, at the end of 20 um of TopMetal2 (34.65 um wide
+* across the row of Q1 instances, about 3.9 pH) that the extraction does not see. The lead is modelled
+* here and comes off Le1.
+xlead1p emit1_p le1_p ind_q7 l=3.9p
+xlead1n emit1_n le1_n ind_q7 l=3.9p
+xle1p le1_p vss ind_q7 l=21.1p
+xle1n le1_n vss ind_q7 l=21.1p
 xll1p tap1 col1_p ind_q7 l=228p
 xll1n tap1 col1_n ind_q7 l=228p
 
