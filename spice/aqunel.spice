@@ -36,6 +36,9 @@ xll1n tap1 col1_n ind_q7 l=228p
 * with twice the tap, whose 200 pH feed and 0.6 pF to vss are capacitive at 24 GHz and resonate
 * with Lload1 there, so the common mode finds a short at the collectors. The feed carries the
 * stage's DC, which never reaches the emitters, so the bias replicas stay as they are.
+* The tap capacitor stays here, beside the lumped inductors whose centre tap it grounds, because no
+* drawn cell holds that node. Its bottom plate is on vss, so the plate's substrate capacitance that an
+* extraction would add is shorted, and tap1 is a virtual ground for the difference signal.
 xlt1 vdd tap1 ind_q7 l=200p
 xct1 tap1 vss cap_cmim w=20u l=20u m=1
 
@@ -47,6 +50,10 @@ xt2n col1_n in2_n vss line_q7 len=400u
 * The repaired cells gave 0.7 dB more gain than the core before them, which took a -25 dBm tone
 * past 1 dB of compression at tt. About 3.9 kohm across the stage-2 pins takes 0.9 dB back for
 * 0.05 dB of NF at slow_hot, and carries no DC, since both pins sit at the collector voltage.
+* It stays at the top level, where Trans2 lands: the stage-2 in pins are on the two outer edges of
+* that cell, 144 um apart, and inside it the resistor would need a lead pair across the cell. Its
+* 60 um2 body puts an estimated 5 fF on the pins that no extraction here sees, where each Trans2
+* line carries 53 fF.
 xrin2 in2_p in2_n vss rppd w=2e-6 l=30e-6 b=0 m=1
 .ends aqunel_front
 
