@@ -4,13 +4,13 @@ Usage, from the project root after the two signoff sim runs of the Makefile::
 
     python3 -m aqunel.mismatch build/mismatch --samples 100 --hot-samples 30
 
-Reads spec/values.csv of tt/ (lna_mismatch at tt) and slow_hot/ (lna_mismatch and lna_noise at
-slow_hot) and writes table.md beside them. Every sample folder must hold an ngspice log without an
-error line, and every sample must have its value; a missing one fails.
+Reads the post output of every sample folder under tt/ (lna_mismatch at tt) and slow_hot/
+(lna_mismatch and lna_noise at slow_hot) and writes table.md beside them. A sample whose ngspice log
+holds an error line is listed in the table as failed, and the command then exits 1; a sample with a
+clean log but no figure fails at once.
 """
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -23,20 +23,31 @@ from .wrdata import DataError
 COMMAND = "make mismatch"
 
 
-def sample_values(out, row, bench, corner, count):
-    """Per-sample values of one row, in sample order, after checking every sample's log."""
-    values = {}
-    with open(Path(out) / "spec" / "values.csv", newline="") as stream:
-        for record in csv.DictReader(stream):
-            where = record["where"].split()
-            if record["row"] == row and len(where) == 3 and where[0] == corner and where[1] == "sample":
-                values[int(where[2])] = float(record["value"])
-    missing = [index for index in range(1, count + 1) if index not in values]
-    if missing:
-        raise DataError(f"{out}: {row} at {corner} has no value for samples {missing[:10]}")
+def sample_values(out, bench, figure, corner, count):
+    """One figure of every sample, from the post output of each sample's run folder.
+
+    Returns the values of the samples that ran and the numbers of those whose ngspice log holds an
+    error line. A sample with a clean log and no figure fails the whole report.
+    """
+    values, failed = {}, []
     for index in range(1, count + 1):
-        check_log(Path(out) / "spec" / bench / f"{corner}_sample_{index}")
-    return np.array([values[index] for index in range(1, count + 1)])
+        folder = Path(out) / "spec" / bench / f"{corner}_sample_{index}"
+        if not (folder / "run.log").is_file():
+            raise DataError(f"{folder}: no ngspice log")
+        try:
+            check_log(folder)
+        except DataError:
+            failed.append(index)
+            continue
+        post = folder / "post.log"
+        found = [line.split(" = ")[1] for line in (post.read_text().splitlines() if post.is_file() else [])
+                 if line.startswith(f"{figure} = ")]
+        if len(found) != 1:
+            raise DataError(f"{folder}: no single {figure} line in post.log")
+        values[index] = float(found[0])
+    if not values:
+        raise DataError(f"{out}: no sample of {bench} at {corner} ran")
+    return np.array(list(values.values())), failed
 
 
 def rejection_lines(values, floor):
@@ -56,10 +67,13 @@ def spread_line(name, values, unit):
 def report(out, samples, hot_samples):
     out = Path(out)
     floor = project_limit("cmrr_mismatch", "min")
-    rejection = sample_values(out / "tt", "cmrr_mismatch", "lna_mismatch", "tt", samples)
-    gain = sample_values(out / "tt", "gain_mismatch", "lna_mismatch", "tt", samples)
-    hot_gain = sample_values(out / "slow_hot", "gain_mismatch", "lna_mismatch", "slow_hot", hot_samples)
-    hot_nf = sample_values(out / "slow_hot", "nf_mismatch", "lna_noise", "slow_hot", hot_samples)
+    rejection, failed_tt = sample_values(out / "tt", "lna_mismatch", "cmrr_mismatch_db", "tt", samples)
+    gain, _ = sample_values(out / "tt", "lna_mismatch", "gain_db", "tt", samples)
+    hot_gain, failed_gain = sample_values(out / "slow_hot", "lna_mismatch", "gain_db", "slow_hot", hot_samples)
+    hot_nf, failed_nf = sample_values(out / "slow_hot", "lna_noise", "nf_db", "slow_hot", hot_samples)
+    failures = [f"lna_mismatch at tt, sample {index}" for index in failed_tt]
+    failures += [f"lna_mismatch at slow_hot, sample {index}" for index in failed_gain]
+    failures += [f"lna_noise at slow_hot, sample {index}" for index in failed_nf]
 
     lines = [
         "# Rejection under mismatch",
@@ -78,8 +92,11 @@ def report(out, samples, hot_samples):
         spread_line("NF at 24 GHz, slow_hot", hot_nf, "dB"),
         "",
     ]
+    if failures:
+        lines += ["These runs found no operating point and are left out of the figures above:", ""]
+        lines += [f"- {failure}" for failure in failures] + [""]
     (out / "table.md").write_text("\n".join(lines))
-    return lines
+    return lines, failures
 
 
 def main(argv=None):
@@ -89,11 +106,14 @@ def main(argv=None):
     parser.add_argument("--hot-samples", type=int, default=30)
     args = parser.parse_args(argv)
     try:
-        lines = report(args.folder, args.samples, args.hot_samples)
+        lines, failures = report(args.folder, args.samples, args.hot_samples)
     except (ValueError, OSError) as error:
         print(f"aqunel.mismatch: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if failures:
+        print(f"aqunel.mismatch: {len(failures)} runs failed", file=sys.stderr)
+        return 1
     return 0
 
 
