@@ -145,3 +145,37 @@ The planted Metal4 shield under the input block adds 30.9 fF to each base with t
 ## The gain imbalance fell with the centre taps
 
 The untrimmed imbalance, the difference of |out_p| and |out_n| at 24 GHz, went from 0.98 dB to 0.014 dB (sigma of ten fixed-seed samples at tt, extracted). A gain difference between the halves is a common-mode part of the output, and the stage-2 centre tap shorts that at the collectors. The mismatch between the halves is still there, but the output no longer shows it as an imbalance.
+
+## Mismatch turned the common mode into a difference
+
+With both centre taps the nominal rejection is 47.5 dB at tt, but Sdd21 less Sdc21 (a common-mode drive read at the differential output) was 18.3 dB in the worst of CI's ten fixed-seed samples and 18.3 dB worst over 100 (5 under 20 dB), extracted core, `signoff sim signoff/aqunel.toml lna_mismatch --samples 100`. Halves of gain a(1 ± δ/2) give 20 log(2/|δ|) in mixed-mode terms, so 20 dB needs |δ| ≤ 0.20.
+
+We found the device by rerunning the worst sample with the kit's HBT mismatch library replaced by a copy that takes each instance's area draw as a parameter, so every class could be mismatched alone with the same draws (development decks). Q1 alone gave 18.0 dB, Q3 alone 45.7 dB, Q2 59.2 dB, every resistor, capacitor and MOS together 58.4 dB, the clamp diodes 85 dB and the bias devices 107 dB. In that sample the two Q1 areas were drawn 0.74 and 1.12. The kit scales each instance's area by a Gaussian of 10% sigma whatever its Nx, so the two Nx=10 devices differ by 14% sigma.
+
+We made three attempts, each judged over 100 samples at tt (worst, tenth percentile, median, count under 20 dB):
+
+1. Q1 feeds raised from 5 to 20 kΩ, with the reference, Qcas and Qcopy feeds at 200 kΩ (schematic). The half-current difference fell from 9.2% to 5.2% sigma, but the rejection moved only from 17.4 / 21.4 / 29.3 dB, 7 under, to 18.2 / 22.4 / 30.1 dB, 5 under. The area draw also scales the junction capacitances and resistances, and at 24 GHz those set most of the gain difference, so DC feedback does not reach it.
+2. The two Le1 joined through a shared lossless inductor to vss (extracted, development top level). 20, 40 and 80 pH gave 19.1, 19.9 and 20.9 dB worst (3, 2 and 0 under). The common-mode base voltage rises as its emitter current falls, so the gain is far below the 10 dB of the hand estimate, and 80 pH would cost more than the 1 dB of IIP3 that the plan allows.
+3. Q1 split into instances (schematic): two Nx=5 gave 19.9 dB worst (1 under), five Nx=2 gave 23.5 / 28.7 / 35.9 dB (none under), with NF and Sdd21 unchanged to 0.02 dB.
+
+Stage 1 now has five Nx=2 instances per half, drawn as a row with shared ring sides. The gain in matching comes only from splitting the device, so it rests on the kit's per-instance mismatch model. A real Nx=10 device matches better than that model says, and the split brings the model nearer to it. On the extracted core the row cmrr_mismatch reads 22.0 dB at worst in CI's ten samples, and `make mismatch` gives 18.4 / 23.8 / 31.1 dB over 100, 2 under 20 dB. The emitter lead across the wider row is 3.9 pH, and Le1 became 21.1 pH. NF went from 3.26 to 3.27 dB at tt and 4.33 to 4.36 dB at slow_hot, and stage1_gain from 0.91 to 0.85 dB at slow_hot.
+
+## The operating point rested on a simulator option
+
+At slow_hot the sign-off needed `rshunt=1e12 noopiter`, and without options 9 of 30 mismatch samples at slow_hot found no operating point (development runs). The clamp diodes were the first suspect. They are not the cause. In every failing case the first Newton step puts NaN on the thermal node of a self-heating npn13G2 ("temperature limiting function received NaN"), and ngspice's gmin and source stepping then start from it. Each self-heating HBT alone gives the message, and it is gone only with self-heating off in every HBT, which would change the circuit. Removing the clamps, turning off their self-heating or tying their substrate elsewhere each helped some samples and not others, and so did raising the 0.5 Ω supply resistance of the bench to 0.6 Ω. Once the first step has failed, the outcome turns on details far from any one node. In one failing deck gmin stepping also met a singular internal node of the 240 kΩ compensation resistor's rppd model.
+
+No circuit change made every case converge, so the configuration keeps one option: 100 GΩ from every node to ground (`rshunt=1e11`), more than five orders of magnitude under the smallest conductance in the core (the 240 kΩ compensation resistors). With it, every bench finds its operating point at all four corners and at tt in 100 of 100 mismatch samples. At slow_hot one sample of 30 still fails, and a shunt of 10 GΩ moves the failure to another sample and breaks the model bench at slow_cold. That case stays open in signoff/pending.
+
+## IIP3 stays under its stretch target after three more attempts
+
+The model gives -16.3 / -13.5 / -17.2 / -18.3 dBm (tt / slow_hot / slow_cold / fast_cold) on the core before the Q1 split, and stage 1 alone reaches only -12.4 dBm at tt, so -10 dBm needs both a more linear stage 1 and less gain in front of stage 2. Each attempt ran the model bench at all four corners (`signoff sim signoff/aqunel.toml model` on a development copy).
+
+1. The base impedance at the difference frequency, the lever of Fong and Meyer ("High-frequency nonlinearity analysis of common-emitter and differential-pair transconductance stages", IEEE JSSC 1998). Halving the Q1 feeds to 2.5 kΩ, with the reference feeds, took the schematic model from -10.59 / -9.99 / -11.60 / -11.84 dBm to -10.40 / -9.80 / -11.46 / -11.74 dBm, 0.1 to 0.2 dB, for 0.09 dB more NF at tt. The 0.7 pF input block already puts about 1.1 kΩ at 200 MHz across the feed, so the feed sets little of the base impedance there.
+2. The gain that the rows don't need, with the trim across the stage-2 pins at 1.6 kΩ in place of 3.9 kΩ (extracted): -14.5 / -12.0 / -15.1 / -16.7 dBm, with Sdd21 at 19.4 / 16.0 / 19.4 / 22.4 dB and NF 3.31 / 4.42 / 2.97 / 2.31 dB.
+3. The same trim at 0.8 kΩ: -12.1 / -10.2 / -12.7 / -14.0 dBm, with Sdd21 at 17.4 / 14.2 / 17.6 / 20.3 dB and NF 3.42 / 4.58 / 3.04 / 2.37 dB. Another 4 dB of gain would be needed at fast_cold, which would take slow_hot under the 13 dB of the specification.
+
+The split of current between the stages was not tried, because both stage currents are held to ±10% by the project's own rows. The design keeps the 3.9 kΩ trim, because the NF margin at slow_hot is worth more than a stretch row that none of the attempts meets. The row stays in signoff/pending with -13.2 dBm at best (slow_hot) and -18.5 dBm at worst (fast_cold).
+
+## The cascode reference's NMOS diode sat at vcas above the substrate
+
+Mcas, the diode that holds the Qcas collector one Vgs under vcas, was an sg13_hv NMOS whose drain sat at vcas, 1.62 V above the substrate at 1.89 V, against the 1.6 V that the sg13_hv card gives its junctions. It is now an sg13_hv PMOS diode, 160 µm / 0.5 µm, with its n-well on its own source, so its drain-to-bulk is one Vsg. The width puts the Qcas collector within 0.06 V of the Q1 collector at tt and slow_cold (`signoff sim` on a development probe deck). The other hv devices of the bias still reach 1.89 V in the power-up run, so that row stays listed.
