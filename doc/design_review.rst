@@ -408,3 +408,67 @@ where a development run is named.
      - blocks the variant
      - Not built yet.
      - pending key variant_17ghz
+
+Review of the tapped core and its mismatch
+------------------------------------------
+
+The core with both centre taps was run over mismatch samples outside the project, and its revision
+was read and checked by hand calculation. Figures are from the extracted core, now with all four
+cells drawn, except where the design notes name a schematic or development run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The rejection held only for a symmetric circuit. Sdd21 less Sdc21 was 18.3 dB in the worst
+       of 100 samples at tt, 5 under 20 dB, against 47.5 dB nominal.
+     - risks cmrr under mismatch
+     - Q1 was found to be the device (18.0 dB with it mismatched alone). Each Q1 is now five Nx=2
+       instances, which rests on the kit's per-instance mismatch model. 22.0 dB worst in CI's ten
+       samples, 18.4 dB worst over 100 with 2 under 20 dB.
+     - row cmrr_mismatch, ``make mismatch``
+   * - F2
+     - The plan's rejection formula was 6 dB optimistic.
+     - blocks sizing
+     - 20 log(2/|δ|) in mixed-mode terms, checked by a unit test of unequal halves in both orders.
+     - tests/test_mismatch_post.py
+   * - F3
+     - A shared emitter inductor's replica lifts vbias, and Qcas has none.
+     - blocks s21, nf and compression at slow_cold
+     - No shared emitter element went in, so no replica is needed.
+     - rows s21, function and stage2_current at slow_cold
+   * - F4
+     - A shared emitter inductor large enough for 10 dB costs more than 1 dB of IIP3.
+     - blocks the IIP3 condition
+     - The attempt with one gave 20.9 dB worst at 80 pH, so it was dropped. The model IIP3 is
+       -16.3 dBm at tt against -16.3 dBm before the split.
+     - row iip3, ``make model``
+   * - F5
+     - A replica of an ind_q7 DC drop copies a model artefact.
+     - risks stage1_current and power
+     - No shared DC element.
+     - rows stage1_current and power
+   * - F6
+     - The operating point rested on simulator options.
+     - risks every row in a user's runs
+     - The cause is the NaN that the first Newton step puts on a self-heating HBT's thermal node,
+       not the clamps. One option stays (``rshunt=1e11``), with every corner and 100 of 100 samples
+       at tt converging. One of 30 samples at slow_hot still fails.
+     - pending key operating_point, ``make mismatch``
+   * - F7
+     - Kit devices in no drawn cell, and the stage-2 interstage block over untapped substrate.
+     - risks nf and s21
+     - The interstage block is turned over and ringed with a contacted vss tap. The tap capacitors
+       and the gain trim stay at the top level, and spice/aqunel.spice says why.
+     - rows nf and s21
+   * - F8
+     - The input rating predated the taps.
+     - risks the datasheet's rating
+     - ``make strong`` ran again on the fully drawn core.
+     - ``make strong``
