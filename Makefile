@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := stage1 stage2 agc bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := stage1 stage2 agc
+DRAWN := stage1 stage2 agc bias
 GDS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_STAMP := build/python.stamp
 JOBS ?= 4
@@ -38,6 +38,7 @@ build/layout/npn13G2_nx%.gds: layout/npn.py
 build/layout/stage1.gds: layout/stage1.tcl build/layout/npn13G2_nx10.gds build/layout/npn13G2_nx1.gds
 build/layout/stage2.gds: layout/stage2.tcl build/layout/npn13G2_nx7.gds
 build/layout/agc.gds: layout/agc.tcl
+build/layout/bias.gds: layout/bias.tcl build/layout/npn13G2_nx1.gds
 
 # Magic writes rppd without its EXTBlock layer, which extblock.py adds
 build/layout/%.gds: layout/extblock.py
