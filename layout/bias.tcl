@@ -213,6 +213,10 @@ stack 1 5 0 0.5 1.3 [expr {$height - 0.5}]
 stack 1 5 [expr {$width - 1.3}] 0.5 $width [expr {$height - 0.5}]
 stack 1 5 1.3 [expr {$height - 1.7}] [expr {$width - 1.3}] [expr {$height - 0.5}]
 
+# tap rings round the Miller capacitors, whose bottom plates lie over the substrate
+ring 1.3 34.0 33.6 67.8
+ring 68.4 34.0 [expr {$width - 1.3}] 67.8
+
 # zero resistor taps, down to the plane
 tap 34.0 35.3 68.0 35.8
 tap 34.0 66.9 68.0 67.4
