@@ -151,6 +151,8 @@ set zero [snake 16 28.52]
 set pull [snake 8 23.82]
 set deg [snake 2 28.56]
 set emitter [generate rppd {w 40 l 0.56 bar 0}]
+# The generator draws Rref2e 0.86 um wide, the nearest width on its grid, which is 0.35% below the
+# schematic's resistance and sets stage 2 about 0.25% lower.
 set emitter2 [generate rppd {w 0.857 l 1.37 bar 0}]
 set rcas [generate rppd {w 2 l 7.68 bar 0}]
 set diode [mos sg13_hv_pmos 4 0.5 1]
@@ -240,6 +242,7 @@ foreach x {37.25 43.8 51.0 58.2 64.75} {
     stack 1 5 [expr {$x - 0.25}] 72.0 [expr {$x + 0.25}] 95.3
 }
 
+# bridges between neighbouring npn rings
 foreach x {43.8 51.0 58.2} {
     rect metal1 [expr {$x - 0.9}] 97.87 [expr {$x + 0.9}] 98.37
 }
@@ -250,6 +253,7 @@ foreach x {13.45 17.5 21.75 31.95 70.25 79.75} {
 }
 tap 13.2 101.5 32.2 102.0
 tap 70.0 101.3 80.0 101.8
+rect metal1 98.0 108.5 100.5 109.5
 
 # emitter resistors: one head strapped to its ring and the vss bar, the other widened for the emitter
 rect metal1 33.55 74.3 34.5 113.7
@@ -442,7 +446,6 @@ foreach {x y} {35.3 124.95 40.06 124.95 54.0 126.95 67.6 128.15 81.3 124.95 86.0
     rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 129.5
 }
 wire metal2 0.4 {96.5 113.08 96.5 129.5}
-rect metal1 98.0 108.5 100.5 109.5
 
 # pins, in the schematic's order
 foreach {name layer x y} {iref metal6 0.5 51.4 vbias metal7 16.0 1.0 vcas metal7 56.2 1.0 \

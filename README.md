@@ -2,7 +2,7 @@
 
 Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain at typical. Each pair of load inductors is joined at a centre tap, fed from vdd through 200 pH and taken to vss through a cmim, which resonates in series with the loads at 24 GHz. The common mode then finds a short at the collectors, while the difference sees a virtual ground at the tap, so the LNA rejects the common mode by more than 40 dB. About 3.9 kΩ of rppd across the stage-2 input pins trims the gain. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. Two antiparallel diodes across the first-stage collectors keep its cascodes within their Vce limit up to a 0 dBm input. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
 
-All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells. The core (stage1, stage2 and agc) is drawn in Magic and extracted, and every row of the specification is judged on the extracted core with the bias cell as its schematic.
+All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells. The core (stage1, stage2 and agc) and the bias cell are drawn in Magic and extracted, and every row of the specification is judged on the extracted cells.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 | stage1 | cells/stage1.sch, layout/stage1.tcl | Q1/Q2 (ten emitters, 2.5 mA per half), input DC blocks, 5 kΩ base feeds, damped cascode-base and vdd decoupling, antiparallel clamp diodes across the collectors |
 | stage2 | cells/stage2.sch, layout/stage2.tcl | Q3/Q4 (seven emitters, 2.1 mA per half), 70 Ω emitter degeneration, interstage DC blocks, 7.1 kΩ feeds, output series capacitors |
 | agc | cells/agc.sch, layout/agc.tcl | Three hv PMOS segments (30, 40 and 90 µm), each split into two mirrored halves |
-| bias | cells/bias.sch | One-emitter reference with a 49.9 kΩ feed, degenerated NMOS/PMOS buffer, the stage-2 leg with its own buffer, vcas generator |
+| bias | cells/bias.sch, layout/bias.tcl | One-emitter reference with a 49.9 kΩ feed, degenerated NMOS/PMOS buffer, the stage-2 leg with its own buffer, vcas generator |
 
 ## Pins
 
@@ -87,13 +87,14 @@ The back-off sweep (`make backoff`, extracted core with the repairs, every lengt
 
 ## Layout
 
-Each drawn cell is one Magic Tcl script in layout/, with its two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml) that runs the kit's DRC deck, LVS and one row on the block alone.
+Each drawn cell is one Magic Tcl script in layout/. The RF cells have their two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml, signoff/bias.toml) that runs the kit's DRC deck, LVS and one row on the block alone.
 
 | Cell | Size (µm) | Block row, extracted, worst corner |
 |---|---|---|
 | stage1 | 202.0 × 65.7 | gain to the collectors 0.91 dB at slow_hot (≥ 0.76) |
 | stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.15 dB at slow_hot (≥ -0.25) |
 | agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
+| bias | 102.0 × 134.0 | stage-1 current in a DC replica of stage 1, 5.01 mA at slow_hot and 5.09 mA at fast_cold (4.9 to 5.2) |
 
 RF inputs and outputs sit on TopMetal2 at the outer edges. The stage-2 collector ports are on the axis side of its bottom edge, 31 µm apart, and the agc abuts them there with no lead between the cells. Their 14.5 µm TopMetal2 strip from the collectors (about 6.5 pH) is modelled at the top level. emit_p and emit_n of stage 1 sit on its bottom edge at the end of 20 µm of TopMetal2 (about 5.4 pH), which the top level models and takes off Le1. Those of stage 2 are at the far ends of its degeneration resistors, whose 0.8 pH lead comes off the lumped Le2. Every npn13G2 substrate ring is contacted and tied to vss, the stage-1 input blocks sit inside contacted vss rings, and the agc's collector crossing swaps between Metal3 and Metal4 halfway.
 
@@ -102,6 +103,10 @@ RF inputs and outputs sit on TopMetal2 at the outer edges. The stage-2 collector
 ![stage2](doc/stage2_layout.png)
 
 ![agc](doc/agc_layout.png)
+
+The five 30 µm capacitors of the bias cell fill its lower half. Cbias, Ccas and Cbias2 stand along the bottom edge on a shared vss plate, and Cmiller and Cmiller2 sit above them in tapped rings, with the two 240 kΩ zero resistors snaked between them. Qref, Qcas, Qref2 and Qcopy are placed side by side in the same orientation over their four equal 49.9 kΩ feeds, and the 40 µm emitter resistors Rrefe and Rcopye stand on either side of the row. The buffers, the cascodes Mcx and Mcx2 and the PMOS mirrors are in rows above, each mirror pair on one n-well, and Mcas with Rcas is on the right. vbias, vcas and vbias2 leave on TopMetal2 at the bottom edge, each over its own decoupling capacitor, beside the vss strap. vdd is a strap along the top edge and iref a TopMetal1 tab on the left edge.
+
+![bias](doc/bias_layout.png)
 
 ## Running it
 
@@ -114,7 +119,7 @@ make typ
 make check
 ```
 
-Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted core, with the bias cell as its schematic. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the three layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the core and redraws its pictures in doc/. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these three is part of CI. Every make target sets PDK=ihp-sg13g2 itself.
+Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted cells. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the four layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the four cells and redraws their pictures in doc/. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these three is part of CI. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 

@@ -125,6 +125,8 @@ The drawn cells:
 
 ![agc](agc_layout.png)
 
+![bias](bias_layout.png)
+
 ## S-parameter file
 
 `make typ` writes build/typ/aqunel_tt.s4p from the extracted core at tt and maximum gain. It is a single-ended four-port with 50 Ω references. A comment line in its header names the ports:

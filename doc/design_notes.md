@@ -145,3 +145,19 @@ The planted Metal4 shield under the input block adds 30.9 fF to each base with t
 ## The gain imbalance fell with the centre taps
 
 The untrimmed imbalance, the difference of |out_p| and |out_n| at 24 GHz, went from 0.98 dB to 0.014 dB (sigma of ten fixed-seed samples at tt, extracted). A gain difference between the halves is a common-mode part of the output, and the stage-2 centre tap shorts that at the collectors. The mismatch between the halves is still there, but the output no longer shows it as an imbalance.
+
+## The bias cell drawn
+
+The bias cell is now drawn (layout/bias.tcl) and every row reads it extracted. Two traps of Magic's rppd snake came up on the way. The generator leaves 0.13 µm of bare field between the last finger and its head, so every snake first extracted as an open (R1 to R1, with a negative width). The script fills that gap with poly inside the generated cell. With the generator's guard ring, the pSD of a snake has a hole between its two heads, and the EXTBlock box that layout/extblock.py draws runs into it (EXTB.c). The snakes are therefore drawn without the ring and tapped by the script. Magic measures a snake along its centre line with the bends included, so the finger lengths were trimmed until the extracted l met the schematic (96.84, 463.92, 194.32 and 58.0 µm).
+
+The generator draws Rref2e 0.86 µm wide against the schematic's 0.857 µm, the nearest width on its grid. That takes 0.35% off its resistance and sets stage 2 about 0.25% lower. The top-level figures with the bias extracted, against its schematic, from `signoff sim signoff/aqunel.toml lna_sp lna_noise lna_tone`:
+
+| Figure | tt, schematic | tt, drawn | slow_cold, schematic | slow_cold, drawn |
+|---|---|---|---|---|
+| s21_db | 20.911 | 20.907 | 20.791 | 20.788 |
+| nf_db | 3.2525 | 3.2526 | 2.9232 | 2.9232 |
+| stage1_ma | 5.0196 | 5.0195 | 4.9588 | 4.9586 |
+| stage2_ma | 4.1171 | 4.1069 | 4.0545 | 4.0441 |
+| power_mw | 18.398 | 18.379 | 17.234 | 17.217 |
+
+NF at slow_hot stays at 4.33 dB, and the lower bound on the bias loop phase margin is 51.2° at fast_cold (bias_loop), against 51.3° with the schematic.
