@@ -9,9 +9,6 @@ iref vdd iref 250u
 rref vdd iref 1meg
 xbias iref vbias vcas vdd 0 vbias2 bias
 
-* Without a starting point the operating point of the two bias loops is not found at slow_hot.
-.nodeset v(vbias)=0.85 v(vcas)=1.4 v(xbias.ncopy)=1.0 v(xbias.iref2)=0.8 v(vbias2)=0.9
-
 * The load is each stage's DC path as drawn in its schematic: the kit's transistors on their own feeds,
 * with the DC loss of Le1, Le2 and the collector loads, so every base current comes from the cell.
 xq2p col1p cas1p mid1p 0 npn13G2 Nx=10
