@@ -20,7 +20,7 @@ EXTRACTED = """* The cells of bench {bench}
 * agc{agc_note}
 .subckt agc col_p col_n
 .ends
-* bias
+* bias, extracted by Magic
 .subckt bias iref
 .ends
 """
