@@ -49,11 +49,12 @@ build/layout/%.gds: layout/extblock.py
 
 gds: $(GDS)
 
-# extraction and the pictures of doc/, which are committed
+# extraction and the pictures of doc/, which are committed; the floor plan is a picture only
 layout: netlist gds
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	@for cell in $(DRAWN); do \
 		klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
+	klayout -zz -r layout/floorplan.py -rd folder=build/layout -rd png=doc/core_floorplan.png
 
 # the package, its test and plot extras and their PyPI dependencies
 $(PYTHON_STAMP): pyproject.toml
