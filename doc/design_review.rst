@@ -458,8 +458,8 @@ cells drawn, except where the design notes name a schematic or development run.
      - The operating point rested on simulator options.
      - risks every row in a user's runs
      - The cause is the NaN that the first Newton step puts on a self-heating HBT's thermal node,
-       not the clamps. One option stays (``rshunt=1e11``), with every corner and 100 of 100 samples
-       at tt converging. One of 30 samples at slow_hot still fails.
+       not the clamps. One option stays (``rshunt=1e11``), with 100 of 100 samples at tt converging.
+       One of 30 samples at slow_hot, and the model bench at slow_cold with the drawn bias, still fail.
      - pending key operating_point, ``make mismatch``
    * - F7
      - Kit devices in no drawn cell, and the stage-2 interstage block over untapped substrate.
@@ -470,5 +470,6 @@ cells drawn, except where the design notes name a schematic or development run.
    * - F8
      - The input rating predated the taps.
      - risks the datasheet's rating
-     - ``make strong`` ran again on the fully drawn core.
-     - ``make strong``
+     - Not done yet. The run was not repeated on the fully drawn core, and the rating stays that of
+       the core before the taps.
+     - pending key strong_input_rerun

@@ -164,7 +164,7 @@ Stage 1 now has five Nx=2 instances per half, drawn as a row with shared ring si
 
 At slow_hot the sign-off needed `rshunt=1e12 noopiter`, and without options 9 of 30 mismatch samples at slow_hot found no operating point (development runs). The clamp diodes were the first suspect. They are not the cause. In every failing case the first Newton step puts NaN on the thermal node of a self-heating npn13G2 ("temperature limiting function received NaN"), and ngspice's gmin and source stepping then start from it. Each self-heating HBT alone gives the message, and it is gone only with self-heating off in every HBT, which would change the circuit. Removing the clamps, turning off their self-heating or tying their substrate elsewhere each helped some samples and not others, and so did raising the 0.5 Ω supply resistance of the bench to 0.6 Ω. Once the first step has failed, the outcome turns on details far from any one node. In one failing deck gmin stepping also met a singular internal node of the 240 kΩ compensation resistor's rppd model.
 
-No circuit change made every case converge, so the configuration keeps one option: 100 GΩ from every node to ground (`rshunt=1e11`), more than five orders of magnitude under the smallest conductance in the core (the 240 kΩ compensation resistors). With it, every bench finds its operating point at all four corners and at tt in 100 of 100 mismatch samples. At slow_hot one sample of 30 still fails, and a shunt of 10 GΩ moves the failure to another sample and breaks the model bench at slow_cold. That case stays open in signoff/pending.
+No circuit change made every case converge, so the configuration keeps one option: 100 GΩ from every node to ground (`rshunt=1e11`), more than five orders of magnitude under the smallest conductance in the core (the 240 kΩ compensation resistors). With it, every bench found its operating point at all four corners with the bias as its schematic, and at tt in 100 of 100 mismatch samples. At slow_hot one sample of 30 still fails, and a shunt of 10 GΩ moves the failure to another sample and breaks the model bench at slow_cold. With the bias read from its layout, the model bench's open stage-1 deck finds no operating point at slow_cold for any shunt from 1 to 1000 GΩ, with or without noopiter. Both cases stay open in signoff/pending, and model_agreement has no figure at slow_cold.
 
 ## IIP3 stays under its stretch target after three more attempts
 
