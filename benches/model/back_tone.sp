@@ -29,9 +29,6 @@ rload_n out_n 0 50
 
 xback in2_p in2_n out_p out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel_back
 xbias iref vbias vcas vdd 0 vbias2 bias
-* Without the whole LNA around it the bias finds no operating point at slow_hot,
-* so it starts from the levels it settles to.
-.nodeset v(vbias)=0.85 v(vcas)=1.4 v(xbias.ncopy)=1.0 v(xbias.iref2)=0.8 v(vbias2)=0.9
 
 .options method=gear
 .tran 0.5p {5*seg}

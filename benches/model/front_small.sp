@@ -14,10 +14,22 @@ rsrc_dc src_n 0 1g noisy=0
 itest in2_n in2_p dc 0 ac 0
 
 xfront in_p in_n in2_p in2_n vbias vcas vdd 0 aqunel_front
+
+* stage 2 and the AGC stay for their share of the bias lines, terminated on their own pins and
+* apart from the stage-1 output. Without them the vbias2 buffer drives only Cbias2, and at
+* slow_cold that deck found no operating point (the design notes, the operating point).
+vstep1 step1_drive 0 {vdd}
+rstep1 step1_drive step1_n 1k noisy=0
+vstep2 step2_drive 0 {vdd}
+rstep2 step2_drive step2_n 1k noisy=0
+vstep3 step3_drive 0 {vdd}
+rstep3 step3_drive step3_n 1k noisy=0
+rbterm_p back_in_p 0 50 noisy=0
+rbterm_n back_in_n 0 50 noisy=0
+rbload_p back_out_p 0 50 noisy=0
+rbload_n back_out_n 0 50 noisy=0
+xback back_in_p back_in_n back_out_p back_out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel_back
 xbias iref vbias vcas vdd 0 vbias2 bias
-* Without the whole LNA around it the bias finds no operating point at slow_hot,
-* so it starts from the levels it settles to.
-.nodeset v(vbias)=0.85 v(vcas)=1.4 v(xbias.ncopy)=1.0 v(xbias.iref2)=0.8 v(vbias2)=0.9
 
 .control
 set wr_singlescale
