@@ -52,7 +52,7 @@ def devices():
         Device("bias.Qcas", "npn", (bias + "ncol", bias + "bcas", GROUND)),
         Device("bias.Qcopy", "npn", (bias + "ccopy", bias + "bcopy", bias + "ecopy")),
         Device("bias.Qref2", "npn", (bias + "cref2", bias + "bref2", bias + "eref2")),
-        Device("bias.Mcas", "mos", ("xdut.vcas", "xdut.vcas", bias + "ncol", GROUND)),
+        Device("bias.Mcas", "mos", (bias + "ncol", bias + "ncol", "xdut.vcas", "xdut.vcas")),
         Device("bias.Mcx", "mos", (bias + "ncopy", "xdut.vcas", bias + "ccopy", GROUND)),
         Device("bias.Mcx2", "mos", (bias + "iref2", "xdut.vcas", bias + "cref2", GROUND)),
         Device("bias.Mdiode", "mos", (bias + "pgate", bias + "pgate", "vdd", "vdd")),

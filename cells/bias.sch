@@ -87,6 +87,13 @@ C {lab_pin.sym} 1900 -30 0 1 {name=l33 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1860 0 0 0 {name=l34 sig_type=std_logic lab=bcas}
 C {lab_pin.sym} 1900 30 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2150 0 0 0 {name=Rcpd w=0.5e-6 l=194.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2150 -30 0 0 {name=l204 sig_type=std_logic lab=ncol}
+C {lab_pin.sym} 2150 30 0 0 {name=l205 sig_type=std_logic lab=vss}
+T {Rcpd 100k: with the reference absent Qcas
+is off, vcas sits at vdd, and Mcas alone would
+hand nearly all of it to the Qcas collector;
+9 uA through Mcas holds it a Vsg lower} 2100 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rcasfeed w=0.5e-6 l=96.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l37 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1600 30 0 0 {name=l38 sig_type=std_logic lab=bcas}
@@ -96,9 +103,8 @@ C {lab_pin.sym} 2400 -420 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {vcas = vdd - 0.27 V, tracks the supply} 1600 -700 0 0 0.3 0.3 {}
 T {Rcas 1.03k: Q2/Q4 Vce 1.16 V and Q1/Q3 0.53 V at slow_cold} 1600 -600 0 0 0.25 0.25 {}
 T {Mcas 160u/0.5u PMOS, well on its source: holds the
-Qcas collector one Vsg under vcas, near the Q1 collector,
-and keeps Qcas under the 1.6 V vce_max with the reference
-absent. An NMOS diode here had its drain, vcas, 1.62 V
+Qcas collector one Vsg under vcas, near the Q1 collector.
+An NMOS diode here had its drain, vcas, 1.62 V
 above the substrate at 1.89 V} 1600 -160 0 0 0.25 0.25 {}
 T {Qcas: 0.25 mA, same 49.9k feed
 as the reference} 1560 80 0 0 0.25 0.25 {}

@@ -187,6 +187,8 @@ put $deg 15.5 86.0 180
 put $deg 19.5 86.0 180
 put $pull 27.0 84.5 180
 put $pull 75.0 84.5 180
+# Rcpd, the ncol pull-down that holds Qcas under its vce_max with the reference absent, as Rpull
+put $pull 93.0 84.5 180
 
 # buffers and cascodes
 set ny 113.0
@@ -253,6 +255,10 @@ foreach x {13.45 17.5 21.75 31.95 70.25 79.75} {
 }
 tap 13.2 101.5 32.2 102.0
 tap 70.0 101.3 80.0 101.8
+foreach x {88.25 97.75} {
+    tap [expr {$x - 0.25}] 69.7 [expr {$x + 0.25}] 101.3 0.3
+}
+tap 88.0 101.3 98.0 101.8
 rect metal1 98.0 108.5 100.5 109.5
 
 # emitter resistors: one head strapped to its ring and the vss bar, the other widened for the emitter
@@ -330,7 +336,7 @@ rect metal7 84.9 0 87.1 96.575
 rect via6 84.95 16.55 87.05 18.65
 
 # loop resistor heads on vss
-foreach {x y} {23.57 96.575 71.57 96.575 19.01 100.445 15.01 100.445} {
+foreach {x y} {23.57 96.575 71.57 96.575 89.57 96.575 19.01 100.445 15.01 100.445} {
     wire metal1 0.4 [list $x $y $x 101.7]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
 }
@@ -408,6 +414,8 @@ pad 3 4 75.6 109.4
 wire metal2 0.29 {84.44 103.78 84.44 102.2}
 pad 2 3 84.44 102.2
 wire metal3 0.4 {84.44 102.2 75.6 102.2 75.6 109.4}
+pad 2 3 96.43 96.575
+wire metal3 0.4 {96.43 96.575 96.43 102.2 84.44 102.2}
 
 # ncopy: Mcx drain to the Mpa diode and the Mpb gate
 pad 3 4 60.7 113.4
