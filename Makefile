@@ -89,11 +89,14 @@ model: netlist gds $(PYTHON_STAMP)
 	signoff sim corners/model.toml two_tone --corner $(MAIN_CORNERS) -j $(JOBS) --out build/model/two_tone
 	$(PYTHON) -m aqunel.model_report build/model
 
-# the rejection under mismatch over 100 samples at tt, NF and gain at slow_hot on 30 of the same seeds,
+# the rejection under mismatch over 100 samples at tt (extracted, and on the schematic, where the five Q1
+# instances of each half keep their own draws), NF and gain at slow_hot on 30 of the same seeds,
 # outside CI; missed rows make signoff sim exit 1, so aqunel.mismatch decides
 mismatch: netlist gds $(PYTHON_STAMP)
 	rm -rf build/mismatch
 	-signoff sim corners/mismatch.toml lna_mismatch --corner tt --samples 100 -j $(JOBS) --out build/mismatch/tt
+	-signoff sim corners/mismatch.toml lna_mismatch --corner tt --samples 100 --schematic -j $(JOBS) \
+		--out build/mismatch/tt_schematic
 	-signoff sim corners/mismatch.toml lna_mismatch lna_noise --corner slow_hot --samples 30 -j $(JOBS) \
 		--out build/mismatch/slow_hot
 	$(PYTHON) -m aqunel.mismatch build/mismatch --samples 100 --hot-samples 30
@@ -103,10 +106,11 @@ strong: netlist gds $(PYTHON_STAMP)
 	rm -rf build/strong/run
 	signoff sim corners/strong.toml lna_strong --corner fast_cold,slow_cold -j $(JOBS) --out build/strong/run
 
-# the datasheet's plots in doc/, which are committed; outside CI
+# the datasheet's plots in doc/, which are committed; outside CI. A missed row makes signoff sim exit 1,
+# so aqunel.datasheet decides, and refuses a run whose ngspice log holds an error line
 datasheet: model strong $(PYTHON_STAMP)
 	rm -rf build/datasheet/sim
-	signoff sim corners/datasheet.toml lna_sp lna_noise_band --corner $(MAIN_CORNERS) -j $(JOBS) \
+	-signoff sim corners/datasheet.toml lna_sp lna_noise_band --corner $(MAIN_CORNERS) -j $(JOBS) \
 		--out build/datasheet/sim
 	$(PYTHON) -m aqunel.datasheet build/datasheet/sim --out doc/
 	$(PYTHON) -m aqunel.model_report build/model --png doc/model_im3.png

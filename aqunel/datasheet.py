@@ -23,6 +23,7 @@ from . import figures
 from .config import MODELS, ROOT, drawn_cells, limit, project_limit
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import band_mask, db, load_settings, rollett, value_at
+from .typ import check_log
 from .wrdata import DataError
 
 CONFIG = "corners/datasheet.toml"
@@ -88,6 +89,7 @@ def load_corner(root, corner, drawn):
     sp_folder = run_folder(root, SP_BENCH, corner)
     noise_folder = run_folder(root, NOISE_BENCH, corner)
     for folder in (sp_folder, noise_folder):
+        check_log(folder)
         check_extracted(folder, drawn)
 
     portsets = load_settings(sp_folder)

@@ -4,8 +4,11 @@ Usage, from the project root after the two signoff sim runs of the Makefile::
 
     python3 -m aqunel.mismatch build/mismatch --samples 100 --hot-samples 30
 
-Reads the post output of every sample folder under tt/ (lna_mismatch at tt) and slow_hot/
-(lna_mismatch and lna_noise at slow_hot) and writes table.md beside them. A sample whose ngspice log
+Reads the post output of every sample folder under tt/ (lna_mismatch at tt, extracted cells),
+tt_schematic/ (the same on the schematic) and slow_hot/ (lna_mismatch and lna_noise at slow_hot) and
+writes table.md beside them. The schematic run is there because signoff's extraction merges parallel
+devices: each half's five drawn Q1 instances reach the extracted netlist as one nx=10 device, which
+draws one area for all five, so only the schematic shows what the split does to the rejection. A sample whose ngspice log
 holds an error line is listed in the table as failed, and the command then exits 1; a sample with a
 clean log but no figure fails at once.
 """
@@ -50,12 +53,14 @@ def sample_values(out, bench, figure, corner, count):
     return np.array(list(values.values())), failed
 
 
-def rejection_lines(values, floor):
+def rejection_lines(extracted, schematic, floor):
+    def row(name, figure):
+        return f"| {name} | {figure(extracted)} | {figure(schematic)} |"
     return [
-        f"| Worst | {values.min():.1f} |",
-        f"| Tenth percentile | {np.percentile(values, 10):.1f} |",
-        f"| Median | {np.median(values):.1f} |",
-        f"| Samples under {floor:g} dB | {int((values < floor).sum())} of {len(values)} |",
+        row("Worst", lambda values: f"{values.min():.1f}"),
+        row("Tenth percentile", lambda values: f"{np.percentile(values, 10):.1f}"),
+        row("Median", lambda values: f"{np.median(values):.1f}"),
+        row(f"Samples under {floor:g} dB", lambda values: f"{int((values < floor).sum())} of {len(values)}"),
     ]
 
 
@@ -68,10 +73,13 @@ def report(out, samples, hot_samples):
     out = Path(out)
     floor = project_limit("cmrr_mismatch", "min")
     rejection, failed_tt = sample_values(out / "tt", "lna_mismatch", "cmrr_mismatch_db", "tt", samples)
+    schematic, failed_schematic = sample_values(out / "tt_schematic", "lna_mismatch", "cmrr_mismatch_db", "tt",
+                                                samples)
     gain, _ = sample_values(out / "tt", "lna_mismatch", "gain_db", "tt", samples)
     hot_gain, failed_gain = sample_values(out / "slow_hot", "lna_mismatch", "gain_db", "slow_hot", hot_samples)
     hot_nf, failed_nf = sample_values(out / "slow_hot", "lna_noise", "nf_db", "slow_hot", hot_samples)
     failures = [f"lna_mismatch at tt, sample {index}" for index in failed_tt]
+    failures += [f"lna_mismatch at tt on the schematic, sample {index}" for index in failed_schematic]
     failures += [f"lna_mismatch at slow_hot, sample {index}" for index in failed_gain]
     failures += [f"lna_noise at slow_hot, sample {index}" for index in failed_nf]
 
@@ -81,9 +89,12 @@ def report(out, samples, hot_samples):
         f"Made by `{COMMAND}` (signoff sim of corners/mismatch.toml on the cells as signoff/aqunel.toml reads them), "
         f"{samples} fixed-seed samples at tt and the first {hot_samples} of the same seeds at slow_hot.",
         "",
-        "| Sdd21 less Sdc21 at 24 GHz, tt (dB) | |",
-        "|---|---|",
-        *rejection_lines(rejection, floor),
+        "| Sdd21 less Sdc21 at 24 GHz, tt (dB) | Extracted | Schematic |",
+        "|---|---|---|",
+        *rejection_lines(rejection, schematic, floor),
+        "",
+        "The extraction merges each half's five Q1 instances into one nx=10 device with one area draw; "
+        "the schematic keeps the five draws of the drawn instances.",
         "",
         "| Figure | Least | Median | Greatest | Sigma | Unit |",
         "|---|---|---|---|---|---|",

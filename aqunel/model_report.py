@@ -83,8 +83,8 @@ def table(results, rows):
 
 def summary(results, intermod):
     lines = ["# Friis model of Aqunel at 24 GHz", "",
-             "Made by make model from the model bench of signoff/aqunel.toml, on the extracted core with the bias "
-             "cell as its schematic, and the two-tone bench of corners/model.toml at every corner.", "",
+             "Made by make model from the model bench of signoff/aqunel.toml, with all four cells extracted from "
+             "their layouts, and the two-tone bench of corners/model.toml at every corner.", "",
              "## Stages", "", *table(results, STAGE_ROWS), "", "## Cascade", "", *table(results, CASCADE_ROWS), "",
              "## Two tones at 23.9 and 24.1 GHz, transistors", "",
              "| Corner | Power per tone (dBm) | Output per tone (dBm) | Third-order product (dBm) | IIP3 (dBm) |",

@@ -45,6 +45,7 @@ def dip(value, frequency, base):
 def write_cells(folder, bench, extracted=True):
     note = ", extracted by Magic" if extracted else ""
     (folder / "cells.spice").write_text(EXTRACTED.format(bench=bench, agc_note=note))
+    (folder / "run.log").write_text("Note: done\n")
 
 
 @pytest.fixture
@@ -228,3 +229,11 @@ def test_common_mode_peaks(tmp_path, ac_setting, balanced, make_two_port, below,
     assert level == pytest.approx(20 * np.log10(below), abs=1e-6) and where == pytest.approx(11.0)
     level, where = datasheet.common_mode_peak(portset, 24.5e9, 60e9)
     assert level == pytest.approx(20 * np.log10(above), abs=1e-6) and where == pytest.approx(32.0)
+
+
+def test_failed_run_fails(sim):
+    root = sim()
+    (root / "spec" / "lna_sp" / "slow_hot" / "run.log").write_text(
+        "Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(DataError, match="the simulation failed"):
+        datasheet.load_corners(root)
