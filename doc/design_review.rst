@@ -430,9 +430,11 @@ cells drawn, except where the design notes name a schematic or development run.
        of 100 samples at tt, 5 under 20 dB, against 47.5 dB nominal.
      - risks cmrr under mismatch
      - Q1 was found to be the device (18.0 dB with it mismatched alone). Each Q1 is now five Nx=2
-       instances, which rests on the kit's per-instance mismatch model. 22.0 dB worst in CI's ten
-       samples, 18.4 dB worst over 100 with 2 under 20 dB.
-     - row cmrr_mismatch, ``make mismatch``
+       instances, which rests on the kit's per-instance mismatch model. signoff's extraction merges
+       them into one device per half, so only the schematic shows the split: 23.5 dB worst over 100
+       samples, none under 20 dB. Extracted, 22.0 dB worst in CI's ten samples and 18.4 dB worst
+       over 100 with 2 under 20 dB.
+     - row cmrr_mismatch, ``make mismatch``, pending key mismatch_extraction_merge
    * - F2
      - The plan's rejection formula was 6 dB optimistic.
      - blocks sizing
@@ -457,10 +459,11 @@ cells drawn, except where the design notes name a schematic or development run.
    * - F6
      - The operating point rested on simulator options.
      - risks every row in a user's runs
-     - The cause is the NaN that the first Newton step puts on a self-heating HBT's thermal node,
-       not the clamps. One option stays (``rshunt=1e11``), with 100 of 100 samples at tt converging.
-       One of 30 samples at slow_hot, and the model bench at slow_cold with the drawn bias, still fail.
-     - pending key operating_point, ``make mismatch``
+     - Not the clamps. The model bench's failure was its own open deck, which left the vbias2
+       buffer unloaded; stage 2 now stays on the bias lines there, and no deck has a nodeset. Without
+       options a few mismatch samples at slow_hot still fail at Q2P, so one option stays
+       (``rshunt=1e11``, 100 GΩ to ground). With it every corner, crossing and sample converges.
+     - every bench at four corners, ``make corners``, ``make mismatch``
    * - F7
      - Kit devices in no drawn cell, and the stage-2 interstage block over untapped substrate.
      - risks nf and s21

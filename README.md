@@ -1,6 +1,6 @@
 # Aqunel
 
-Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. Each stage-1 input transistor is a row of five two-emitter instances, which keeps the halves matched enough that a common-mode input is not turned into a differential output. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain at typical. Each pair of load inductors is joined at a centre tap, fed from vdd through 200 pH and taken to vss through a cmim, which resonates in series with the loads at 24 GHz. The common mode then finds a short at the collectors, while the difference sees a virtual ground at the tap, so the LNA rejects the common mode by more than 40 dB. About 3.9 kΩ of rppd across the stage-2 input pins trims the gain. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. Two antiparallel diodes across the first-stage collectors keep its cascodes within their Vce limit up to a 0 dBm input. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
+Aqunel is a fully differential two-stage 24 GHz low-noise amplifier on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. Each stage-1 input transistor is a row of five two-emitter instances. The kit draws the area mismatch of each instance apart, so the split matches the halves better in its model, and less of a common-mode input is turned into a differential output. The input match is deliberately backed off from the device's NFmin match: Trans1, a 75 Ω line between the pad capacitor C1 and the first stage, is kept shorter than the length that would present the optimum source impedance, because every extra length of a Q = 7 line costs more noise than the device gains. Stage 2 carries 70 Ω of emitter degeneration, which sets the gain near 21 dB and keeps a -25 dBm input within 1 dB of small-signal gain at typical. Each pair of load inductors is joined at a centre tap, fed from vdd through 200 pH and taken to vss through a cmim, which resonates in series with the loads at 24 GHz. The common mode then finds a short at the collectors, while the difference sees a virtual ground at the tap, so the LNA rejects the common mode by more than 40 dB. About 3.9 kΩ of rppd across the stage-2 input pins trims the gain. A three-segment sg13_hv PMOS shunt across the second-stage collectors sets the gain in steps. Two antiparallel diodes across the first-stage collectors keep its cascodes within their Vce limit up to a 0 dBm input. An HBT mirror with an MOS base-current buffer biases stage 1 from a 250 µA reference, and a second leg, a copy of that reference with the stage-2 emitter replica, biases stage 2.
 
 All inductors and lines are lumped models with Q = 7 at 24 GHz (spice/passives.spice) and stay outside the transistor cells. The core (stage1, stage2 and agc) and the bias cell are drawn in Magic and extracted, and every row of the specification is judged on the extracted cells.
 
@@ -47,41 +47,41 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that adds the drawn bias cell, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
+Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that adds the Qcas pull-down to the bias cell, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | NF at 24 GHz (dB) | ≤ 5.0 | 3.27 | 4.36 | 2.94 | 2.29 |
 | Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 20.8 | 17.0 | 20.6 | 24.0 |
 | Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -13.3 | -12.5 | -12.5 | -11.2 |
-| Sdd12 at 24 GHz (dB) | ≤ -30 | -72.6 | -70.0 | -71.5 | -75.5 |
-| Least K, 1 to 60 GHz, dd and cc | > 1 | 62.8 | 103.5 | 71.3 | 36.8 |
+| Sdd12 at 24 GHz (dB) | ≤ -30 | -72.6 | -69.9 | -71.5 | -75.5 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 62.8 | 103.6 | 71.3 | 36.9 |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.977 | 0.971 | 0.977 | 0.979 |
 | AGC range at 24 GHz (dB) | ≥ 10 | 13.8 | 11.3 | 12.5 | 16.7 |
 | Common-mode rejection, Sdd21 less Scc21 at 24 GHz (dB) | ≥ 20 | 47.5 | 41.2 | 41.6 | 42.6 |
 | Rejection under mismatch, Sdd21 less Sdc21, worst of ten samples (dB) | ≥ 20 at tt | 22.0 | | | |
-| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 20.8 | 17.0 | 20.6 | 24.0 |
-| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.21 | 0.12 | 0.20 | 0.32 |
-| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.89 | 0.45 | 0.98 | 1.53 |
+| Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 20.8 | 16.9 | 20.6 | 24.0 |
+| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.21 | 0.11 | 0.20 | 0.32 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.89 | 0.44 | 0.98 | 1.53 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.4 |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.5 |
 | Bias loop phase margin, lower bound, both lines (deg) | ≥ 45 | 60 | 60 | 60 | 51.2 |
 | iref headroom (V) | ≥ 0.3 | 0.96 | 0.69 | 0.77 | 1.12 |
-| Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.09 |
-| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.08 | 4.04 | 4.15 |
-| Friis model against the transistors, Sdd21 at 24 GHz (dB) | ≤ 0.5 | 0.02 | 0.02 | no operating point (pending) | 0.09 |
-| IIP3, Friis model (dBm) | ≥ -10 (stretch) | -16.3 | -13.2 | no operating point | -18.5 |
+| Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.08 |
+| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.09 | 4.04 | 4.14 |
+| Friis model against the transistors, Sdd21 at 24 GHz (dB) | ≤ 0.5 | 0.02 | 0.02 | 0.00 | 0.09 |
+| IIP3, Friis model (dBm) | ≥ -10 (stretch) | -16.3 | -13.1 | -17.0 | -18.5 |
 | Worst Sdd22 in band, maximum gain (dB) | ≤ -10 (pending) | -9.4 | -8.6 | -8.4 | -8.3 |
 
-The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.27 dB. The IIP3 stretch row is missed at every corner after three more recorded attempts and stays listed in signoff/pending. The worst Sdd22 at maximum gain misses the project's -10 dB row at every corner and is listed in signoff/pending, with the three attempts in the design notes. The model bench finds no operating point at slow_cold with the bias read from its layout, so model_agreement has no figure there and is listed in signoff/pending (design notes, the operating point).
+The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.27 dB. The IIP3 stretch row is missed at every corner after three more recorded attempts and stays listed in signoff/pending. The worst Sdd22 at maximum gain misses the project's -10 dB row at every corner and is listed in signoff/pending, with the three attempts in the design notes. Every bench finds its operating point at every corner with one simulator option, a 100 GΩ shunt from every node to ground, which the design notes explain (the operating point).
 
-The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is split into five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst). `make mismatch` on the same cells with the bias as its schematic gave 18.4 dB at worst over 100 samples at tt, 23.8 dB at the tenth percentile and 31.1 dB median, with 2 samples under 20 dB. Over its first 30 seeds at slow_hot, Sdd21 spans 16.2 to 17.5 dB and NF 4.28 to 4.50 dB, and one sample finds no operating point. What is still open is listed in signoff/pending, which CI prints.
+The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is drawn as five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. signoff's extraction merges those instances back into one device per half, so the extracted netlist draws one mismatch for all five and cannot show the split. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst, extracted). Over 100 samples at tt, `make mismatch` gives 18.4 dB at worst, 23.8 dB at the tenth percentile and 31.0 dB median on the extracted core, with 2 samples under 20 dB, and 23.5, 28.7 and 35.9 dB with none under 20 dB on the schematic, where each instance keeps its own draw. The extracted figure stays listed in signoff/pending as a tool item. Over the first 30 seeds at slow_hot (extracted), Sdd21 spans 16.0 to 17.6 dB and NF 4.26 to 4.49 dB, and every sample finds its operating point. What is still open is listed in signoff/pending, which CI prints.
 
 The Friis model (aqunel/model.py) cascades the two stages at each corner from block sweeps that the model bench makes on the extracted core. It cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side. Each stage's voltage gain and cubic coefficient come from five tone steps between -50 and -25 dBm, fitted on the same voltages, and each stage's noise from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance into the AGC and 100 Ω. The cascade gives Sdd21 = 2 A1 A2, F = F1 + (F2 - 1) / G1 and the input intercept. Its NF matches the .noise of the whole LNA within 0.01 dB at every corner. `make model` writes the per-stage figures and the comparison to build/model/summary.md.
 
-The strong-input run, last made on the core before the centre taps and not repeated since (listed in signoff/pending) (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, extracted core, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner. The stage-1 cascode Q2 comes nearest, with 1.593 V of Vce against its 1.6 V vce_max at 0 dBm at slow_cold. Before the collector clamp, Q2 reached its limit at -17.2 dBm (fast_cold).
+The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the run is 0.12 V. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took 7.4 minutes with six cores on the extracted core. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.49 dB and S11 at most -10.9 dB at the crossings, and the common-mode rejection at least 41.4 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 12.8 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.51 V of Vce whether the reference comes 1 µs late or never, and the supply settles at 10.3 mA once it comes. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.89 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
 The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
 
@@ -125,7 +125,7 @@ make typ
 make check
 ```
 
-Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted cells. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the four layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the four cells and redraws their pictures in doc/, with the floor plan of the core. `make mismatch` runs lna_mismatch over 100 fixed-seed samples at tt and lna_mismatch and lna_noise over the first 30 of the same seeds at slow_hot (corners/mismatch.toml), and writes the table to build/mismatch/table.md. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these is part of CI. `make typ` goes on when a row is missed, since pending rows are missed too, and fails only when a simulation does not run through. Every make target sets PDK=ihp-sg13g2 itself.
+Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted cells. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the four layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the four cells and redraws their pictures in doc/, with the floor plan of the core. `make mismatch` runs lna_mismatch over 100 fixed-seed samples at tt, extracted and on the schematic, and lna_mismatch and lna_noise over the first 30 of the same seeds at slow_hot (corners/mismatch.toml), and writes the table to build/mismatch/table.md. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these is part of CI. `make typ` goes on when a row is missed, since pending rows are missed too, and fails only when a simulation does not run through. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 

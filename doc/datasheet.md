@@ -2,7 +2,7 @@
 
 Aqunel is a fully differential two-stage low-noise amplifier for 24 GHz on IHP SG13G2, delivered as IP for the receive front end of a short-range radio. It takes a 100 Ω differential input and drives a 100 Ω differential load. Each stage is a pair of npn13G2 cascodes with 25 pH of emitter inductance. The input match is backed off from the NFmin match of the first stage, so that the lossy input line is shorter than the length that would present the optimum source impedance. Stage 2 carries 70 Ω of emitter degeneration, and about 3.9 kΩ across the stage-2 input pins trims the gain to near 21 dB. Each pair of load inductors is joined at a centre tap that resonates in series with them at 24 GHz, so the common mode meets a short at the collectors and is rejected by more than 40 dB. A three-segment sg13_hv PMOS shunt across the stage-2 collectors sets the gain in steps, and an HBT mirror biases both stages from a 250 µA reference. Two antiparallel diodes across the stage-1 collectors hold the stage-1 cascodes within their Vce limit under a strong input.
 
-The core (stage1, stage2, agc) is drawn and extracted (capacitance only). Every inductor and line is a lumped model with Q = 7 at 24 GHz, outside the core. The chip designer places these passives (Trans1, Le1, Lload1, Trans2, Le2, Lload2, the centre-tap feeds) and the top-level capacitors and resistors (C1, the centre-tap cmims, the gain trim) as the top level spice/aqunel.spice shows.
+The four cells (stage1, stage2, agc and bias) are drawn and extracted (capacitance only). Every inductor and line is a lumped model with Q = 7 at 24 GHz, outside the core. The chip designer places these passives (Trans1, Le1, Lload1, Trans2, Le2, Lload2, the centre-tap feeds) and the top-level capacitors and resistors (C1, the centre-tap cmims, the gain trim) as the top level spice/aqunel.spice shows.
 
 ```
              Trans1            stage1             Trans2            stage2
@@ -36,12 +36,12 @@ These are the levels up to which every device stays within the kit's safe operat
 | Parameter | Rating | Set by |
 |---|---|---|
 | Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V keeps every HBT under its 1.6 V Vce limit. |
-| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run. No device reaches its limit up to 0 dBm. The stage-1 cascode Q2 comes nearest, with 1.593 V of Vce against the 1.6 V vce_max of the npn13G2 card at slow_cold. |
+| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the run is 0.117 V (fast_cold, at -16 dBm) and 0.120 V (slow_cold, at -8 dBm). |
 | Temperature | -40 to 85 °C | the specification's range, which is the range simulated |
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
 
-The RF input rating comes from the strong-input run made before the centre taps and the layout repairs, and `make strong` has not been run since.
+The RF input rating comes from `make strong` on the core as this file describes it, with all four cells extracted and the split Q1.
 
 ## Operating conditions
 
@@ -57,47 +57,50 @@ The RF input rating comes from the strong-input run made before the centre taps 
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, on the extracted core with the bias cell as its schematic, at 24 GHz and maximum gain.
+Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 24 GHz and maximum gain.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Noise figure at 24 GHz | 2.28 | 3.26 | 4.33 | dB | ≤ 5.0 | extracted |
-| Noise figure, worst over 23.5 to 24.5 GHz | 2.29 | 3.28 | 4.34 | dB | | extracted, `make datasheet` |
-| Sdd21 at 24 GHz, maximum gain | 17.2 | 20.8 | 23.8 | dB | ≥ 13 | extracted |
+| Noise figure at 24 GHz | 2.29 | 3.27 | 4.36 | dB | ≤ 5.0 | extracted |
+| Noise figure, worst over 23.5 to 24.5 GHz | 2.30 | 3.29 | 4.38 | dB | | extracted, `make datasheet` |
+| Sdd21 at 24 GHz, maximum gain | 17.0 | 20.8 | 24.0 | dB | ≥ 13 | extracted |
 | Sdd21, agc1 / agc2 / agc3 at tt | | 16.1 / 12.2 / 7.0 | | dB | | extracted |
 | AGC range, agc0 to agc3 | 11.3 | 13.8 | 16.7 | dB | ≥ 10 | extracted |
-| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting | -13.5 | -13.5 | -10.9 | dB | ≤ -8 | extracted |
-| Worst Sdd22, 23.5 to 24.5 GHz, maximum gain | -9.3 | -9.3 | -8.3 | dB | ≤ -10 (project row, pending) | extracted |
+| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting | -13.3 | -13.3 | -11.2 | dB | ≤ -8 | extracted |
+| Worst Sdd22, 23.5 to 24.5 GHz, maximum gain | -9.4 | -9.4 | -8.3 | dB | ≤ -10 (project row, pending) | extracted |
 | Worst Sdd22, 23.5 to 24.5 GHz, every AGC setting (agc3) | -3.9 | -2.6 | -1.7 | dB | | extracted |
-| Sdd12 at 24 GHz | -75.8 | -72.7 | -69.8 | dB | ≤ -30 | extracted |
-| Scc21 at 24 GHz, maximum gain | -26.7 | -26.7 | -18.5 | dB | | extracted |
-| Common-mode rejection, Sdd21 less Scc21 at 24 GHz | 41.4 | 47.5 | 47.5 | dB | ≥ 20 (project row) | extracted |
-| Least K, 1 to 60 GHz, dd and cc, every setting | 35.8 | 61.1 | 100.9 | | > 1 | extracted |
+| Sdd12 at 24 GHz | -75.5 | -72.6 | -69.9 | dB | ≤ -30 | extracted |
+| Scc21 at 24 GHz, maximum gain | -26.7 | -26.7 | -18.6 | dB | | extracted |
+| Common-mode rejection, Sdd21 less Scc21 at 24 GHz | 41.2 | 47.5 | 47.5 | dB | ≥ 20 (project row) | extracted |
+| Least K, 1 to 60 GHz, dd and cc, every setting | 36.9 | 62.8 | 103.6 | | > 1 | extracted |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc, every setting | 0.970 | 0.977 | 0.979 | | < 1 | extracted |
-| Tone gain, -40 dBm at 24 GHz (transient) | 17.2 | 20.8 | 23.9 | dB | ≥ 13 | extracted |
-| Gain drop of a -30 dBm tone | 0.12 | 0.20 | 0.28 | dB | ≤ 1 | extracted |
-| Gain drop of a -25 dBm tone | 0.47 | 0.86 | 1.41 | dB | ≤ 1 at tt | extracted |
-| IIP3, Friis model | -18.3 | -16.3 | -13.5 | dBm | ≥ -10 (stretch, unmet) | model |
-| IIP3, two tones at 23.9 and 24.1 GHz, -40 dBm a tone | -16.8 | -15.2 | -12.7 | dBm | | extracted, `make model` |
-| Friis model Sdd21 against the transistors | 0.00 | 0.04 | 0.11 | dB | ≤ 0.5 | model and extracted |
+| Tone gain, -40 dBm at 24 GHz (transient) | 16.9 | 20.8 | 24.0 | dB | ≥ 13 | extracted |
+| Gain drop of a -30 dBm tone | 0.11 | 0.21 | 0.32 | dB | ≤ 1 | extracted |
+| Gain drop of a -25 dBm tone | 0.44 | 0.89 | 1.53 | dB | ≤ 1 at tt | extracted |
+| IIP3, Friis model | -18.5 | -16.3 | -13.1 | dBm | ≥ -10 (stretch, unmet) | model |
+| IIP3, two tones at 23.9 and 24.1 GHz, -40 dBm a tone | -17.2 | -15.4 | -12.2 | dBm | | extracted, `make model` |
+| Friis model Sdd21 against the transistors | 0.00 | 0.02 | 0.09 | dB | ≤ 0.5 | model and extracted |
 | Supply power | 17.2 | 18.4 | 19.5 | mW | ≤ 20 at tt | extracted |
-| Supply current | 10.1 | 10.2 | 10.4 | mA | | extracted |
-| Stage-1 current, both halves | 4.96 | 5.02 | 5.09 | mA | 4.5 to 5.5 | extracted |
-| Stage-2 current, both halves | 4.06 | 4.12 | 4.16 | mA | 3.78 to 4.62 | extracted |
+| Supply current | 10.1 | 10.2 | 10.3 | mA | | extracted |
+| Stage-1 current, both halves | 4.96 | 5.02 | 5.08 | mA | 4.5 to 5.5 | extracted |
+| Stage-2 current, both halves | 4.04 | 4.11 | 4.14 | mA | 3.78 to 4.62 | extracted |
 | Room from vdd to iref | 0.69 | 0.96 | 1.12 | V | ≥ 0.3 | extracted |
-| Bias loop phase margin, lower bound, both lines | 51.3 | 60 | 60 | ° | ≥ 45 | extracted |
-| Overshoot of the vdd current after a 10% iref step | 0.0 | 0.0 | 4.2 | % | ≤ 10 | extracted |
-| Untrimmed gain imbalance, sigma of ten samples at tt | | 0.014 | | dB | none | extracted |
+| Bias loop phase margin, lower bound, both lines | 51.2 | 60 | 60 | ° | ≥ 45 | extracted |
+| Overshoot of the vdd current after a 10% iref step | 0.0 | 0.0 | 4.5 | % | ≤ 10 | extracted |
+| Untrimmed gain imbalance, sigma of ten samples at tt | | 0.015 | | dB | none | extracted |
+| Sdd21 less Sdc21 at 24 GHz, worst of ten mismatch samples at tt | | 22.0 | | dB | ≥ 20 (project row) | extracted |
+| Same, worst / tenth percentile / median of 100 samples at tt | | 18.4 / 23.8 / 31.0 | | dB | | extracted, `make mismatch` |
+| Same, on the schematic, where the five Q1 instances keep their own draws | | 23.5 / 28.7 / 35.9 | | dB | | schematic, `make mismatch` |
 
 NF comes from ngspice .noise. The npn13G2 model gives uncorrelated base and collector shot noise, so the correlation between the two is not modelled. The gain imbalance is the sigma of ten fixed-seed mismatch samples at tt, untrimmed, of the difference between |out_p| and |out_n|. A gain difference between the halves is a common-mode part of the output, which the stage-2 centre tap shorts, so the figure is small.
 
-The Friis model cascades the two stages at each corner from short block sweeps on the extracted core (the model bench of signoff/aqunel.toml). It cuts the LNA at the stage-2 input pins, takes each stage's voltage gain and cubic coefficient from five single-tone steps from -50 to -25 dBm, and its noise factor from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance. The model IIP3 comes from those cubic coefficients. The two-tone IIP3 of the transistors (tones at 23.9 and 24.1 GHz, `make model`) reads 0.7 to 1.6 dB higher, because the single-tone fit up to -25 dBm also takes in the start of gain compression, so the model's figure is the conservative one.
+The Friis model cascades the two stages at each corner from short block sweeps on the extracted core (the model bench of signoff/aqunel.toml). It cuts the LNA at the stage-2 input pins, takes each stage's voltage gain and cubic coefficient from five single-tone steps from -50 to -25 dBm, and its noise factor from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance. The model IIP3 comes from those cubic coefficients. The two-tone IIP3 of the transistors (tones at 23.9 and 24.1 GHz, `make model`) reads 0.9 to 1.6 dB higher, because the single-tone fit up to -25 dBm also takes in the start of gain compression, so the model's figure is the conservative one.
 
 ## Plots
 
 Each plot is made by `make datasheet` (the model plot by `make model` and again by `make datasheet`) from `signoff sim` runs on the extracted core, and is committed with its generator (aqunel/datasheet.py, aqunel/model_report.py).
 
-Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain. The centre taps reject the common mode over about 15 to 32 GHz. Outside that span the common-mode gain peaks near 11 and 32 GHz, where it is still stable (K of the common mode is at least 35.8):
+Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain. The centre taps reject the common mode over about 15 to 32 GHz. Outside that span the common-mode gain peaks near 11 and 32 GHz, where it is still stable (K of the common mode is at least 36.9):
 
 ![Mixed-mode S-parameters](sparams.png)
 
@@ -150,6 +153,6 @@ The mixed-mode pairs are (1, 2) for the input and (3, 4) for the output.
 
 - Inductor and line Q is fixed at 7 at every corner and at every frequency, with its series loss set at 24 GHz.
 - The npn13G2 noise sources are uncorrelated (base and collector shot noise).
-- Extraction gives capacitance only, and no resistance or inductance of the drawn wiring. The stage-1 emitter leads (5.4 pH) and the stage-2 collector port strips (6.5 pH) are modelled at the top level by estimate, and the 0.8 pH Q3 emitter lead comes off the lumped Le2.
-- The bias cell is simulated as its schematic.
+- Extraction gives capacitance only, and no resistance or inductance of the drawn wiring. The stage-1 emitter leads (3.9 pH) and the stage-2 collector port strips (6.5 pH) are modelled at the top level by estimate, and the 0.8 pH Q3 emitter lead comes off the lumped Le2.
+- signoff's extraction merges parallel devices, so each half's five drawn Q1 instances are one device in the extracted netlist and draw one mismatch between them. The rejection under mismatch of the extracted core is therefore the figure of one device per half; the schematic, with the five draws, gives more (`make mismatch`).
 - The Friis model holds the stage-1 output impedance at its 24 GHz value for every harmonic of the tone.

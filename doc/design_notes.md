@@ -1,6 +1,6 @@
 # Aqunel design notes
 
-These are the design failures we met, each with its cause and fix. Figures are from `signoff run signoff/aqunel.toml`, `signoff sim` on one of its benches, `make backoff` or `make corners`. Up to the note on the stage-2 degeneration they are schematic figures. From the note on the extracted stage 1 on, they are from the extracted core (stage1, stage2 and agc from their layouts, the bias cell as its schematic) unless the note says schematic. Where a figure comes from a development deck rather than a committed bench, the note says so.
+These are the design failures we met, each with its cause and fix. Figures are from `signoff run signoff/aqunel.toml`, `signoff sim` on one of its benches, `make backoff` or `make corners`. Up to the note on the stage-2 degeneration they are schematic figures. From the note on the extracted stage 1 on, they are from the extracted core (stage1, stage2 and agc from their layouts, the bias cell as its schematic until the note on the bias cell drawn, and from its layout after it) unless the note says schematic. Where a figure comes from a development deck rather than a committed bench, the note says so.
 
 ## Cascode oscillated with a resistive base decoupling
 
@@ -86,7 +86,7 @@ The extracted agc presents 52.6 fF per side in the differential mode at typical 
 
 ## The model's stage-1 deck found no operating point at slow_hot
 
-The model bench drives stage 1 on its own, open at the stage-2 input pins, to read its output impedance, open gain and noise. Without stage 2 and its share of the bias lines, the operating point at slow_hot failed with NaN node voltages. The stage-1 and stage-2 decks of the model now start from a nodeset on vbias, vcas, vbias2 and the leg-2 nodes, as the stage-1 block bench does, and converge at every corner.
+The model bench drives stage 1 on its own, open at the stage-2 input pins, to read its output impedance, open gain and noise. Without stage 2 and its share of the bias lines, the operating point at slow_hot failed with NaN node voltages. The stage-1 and stage-2 decks of the model now start from a nodeset on vbias, vcas, vbias2 and the leg-2 nodes, as the stage-1 block bench does, and converge at every corner. Those nodesets were later dropped, when the stage-1 deck got stage 2 back on its bias lines (the operating point rested on a simulator option).
 
 ## The stage-1 cascodes passed their Vce limit under a strong input
 
@@ -158,13 +158,19 @@ We made three attempts, each judged over 100 samples at tt (worst, tenth percent
 2. The two Le1 joined through a shared lossless inductor to vss (extracted, development top level). 20, 40 and 80 pH gave 19.1, 19.9 and 20.9 dB worst (3, 2 and 0 under). The common-mode base voltage rises as its emitter current falls, so the gain is far below the 10 dB of the hand estimate, and 80 pH would cost more than the 1 dB of IIP3 that the plan allows.
 3. Q1 split into instances (schematic): two Nx=5 gave 19.9 dB worst (1 under), five Nx=2 gave 23.5 / 28.7 / 35.9 dB (none under), with NF and Sdd21 unchanged to 0.02 dB.
 
-Stage 1 now has five Nx=2 instances per half, drawn as a row with shared ring sides. The gain in matching comes only from splitting the device, so it rests on the kit's per-instance mismatch model. A real Nx=10 device matches better than that model says, and the split brings the model nearer to it. On the extracted core the row cmrr_mismatch reads 22.0 dB at worst in CI's ten samples, and `make mismatch` gives 18.4 / 23.8 / 31.1 dB over 100, 2 under 20 dB. The emitter lead across the wider row is 3.9 pH, and Le1 became 21.1 pH. NF went from 3.26 to 3.27 dB at tt and 4.33 to 4.36 dB at slow_hot, and stage1_gain from 0.91 to 0.85 dB at slow_hot.
+Stage 1 now has five Nx=2 instances per half, drawn as a row with shared ring sides. The gain in matching comes only from splitting the device, so it rests on the kit's per-instance mismatch model. A real Nx=10 device matches better than that model says, and the split brings the model nearer to it.
+
+The extracted rows do not see the split. signoff's extraction merges parallel devices, so each half's five drawn instances reach the extracted netlist as one npn13g2 with nx=10, which draws one area for all five, as the single device did before the split. On the extracted core the row cmrr_mismatch reads 22.0 dB at worst in CI's ten samples, and `make mismatch` gives about 18.3 dB at worst over 100 samples with 2 under 20 dB, against 5 under before the split. We take that change to be the other draws of a changed netlist, not the design; no run separated it. On the schematic, where the ten instances keep their own draws, `make mismatch` gives 23.5 dB at worst and none under 20 dB. The extraction is signoff's, so this stays open in signoff/pending as a tool item, and the schematic run of `make mismatch` stands in for the extracted one. The emitter lead across the wider row is 3.9 pH, and Le1 became 21.1 pH. NF went from 3.26 to 3.27 dB at tt and 4.33 to 4.36 dB at slow_hot, and stage1_gain from 0.91 to 0.85 dB at slow_hot.
 
 ## The operating point rested on a simulator option
 
 At slow_hot the sign-off needed `rshunt=1e12 noopiter`, and without options 9 of 30 mismatch samples at slow_hot found no operating point (development runs). The clamp diodes were the first suspect. They are not the cause. In every failing case the first Newton step puts NaN on the thermal node of a self-heating npn13G2 ("temperature limiting function received NaN"), and ngspice's gmin and source stepping then start from it. Each self-heating HBT alone gives the message, and it is gone only with self-heating off in every HBT, which would change the circuit. Removing the clamps, turning off their self-heating or tying their substrate elsewhere each helped some samples and not others, and so did raising the 0.5 Ω supply resistance of the bench to 0.6 Ω. Once the first step has failed, the outcome turns on details far from any one node. In one failing deck gmin stepping also met a singular internal node of the 240 kΩ compensation resistor's rppd model.
 
-No circuit change made every case converge, so the configuration keeps one option: 100 GΩ from every node to ground (`rshunt=1e11`), more than five orders of magnitude under the smallest conductance in the core (the 240 kΩ compensation resistors). With it, every bench found its operating point at all four corners with the bias as its schematic, and at tt in 100 of 100 mismatch samples. At slow_hot one sample of 30 still fails, and a shunt of 10 GΩ moves the failure to another sample and breaks the model bench at slow_cold. With the bias read from its layout, the model bench's open stage-1 deck finds no operating point at slow_cold for any shunt from 1 to 1000 GΩ, with or without noopiter. Both cases stay open in signoff/pending, and model_agreement has no figure at slow_cold.
+No circuit change made every case converge, so the configuration keeps one option: 100 GΩ from every node to ground (`rshunt=1e11`), more than five orders of magnitude under the smallest conductance in the core (the 240 kΩ compensation resistors). With the bias read from its layout, the model bench's open stage-1 deck then still found no operating point at slow_cold, for any shunt from 1 to 1000 GΩ and with or without noopiter.
+
+That deck was the bench's fault, not the circuit's. It drove stage 1 and the bias alone, so the vbias2 buffer of the bias cell drove nothing but Cbias2, a state that the LNA never has, and it leaned on a nodeset. The deck now keeps stage 2 and the AGC on their bias lines, terminated on their own pins and apart from the stage-1 output, as the stage-2 deck already kept stage 1. It finds its operating point at all four corners with no nodeset and no shunt, and so do the stage-2 decks, which lost their nodesets too (development run of `signoff sim signoff/aqunel.toml model` with the option removed). model_agreement reads 0.025 / 0.020 / 0.003 / 0.095 dB (tt / slow_hot / slow_cold / fast_cold) in that run.
+
+Without the shunt, every bench of signoff/aqunel.toml finds its operating point at all four corners (development run of lna_sp, lna_noise, lna_tone, bias_step and bias_loop with the option removed), but 3 of 30 lna_mismatch and 5 of 30 lna_noise samples at slow_hot do not, each with ngspice naming the positive stage-1 cascode Q2P. For one of them (lna_noise, sample 9) we tried Q2P and Q2N with self-heating off, the clamp diodes removed, and nodesets on the cascode midpoints and on vbias and vcas: none converged. With the shunt, every bench converges at the four corners, and `make mismatch` converges in all 100 samples at tt and all 30 at slow_hot with the bias read from its layout. The option stays, for those mismatch samples.
 
 ## IIP3 stays under its stretch target after three more attempts
 
@@ -179,6 +185,12 @@ The split of current between the stages was not tried, because both stage curren
 ## The cascode reference's NMOS diode sat at vcas above the substrate
 
 Mcas, the diode that holds the Qcas collector one Vgs under vcas, was an sg13_hv NMOS whose drain sat at vcas, 1.62 V above the substrate at 1.89 V, against the 1.6 V that the sg13_hv card gives its junctions. It is now an sg13_hv PMOS diode, 160 µm / 0.5 µm, with its n-well on its own source, so its drain-to-bulk is one Vsg. The width puts the Qcas collector within 0.06 V of the Q1 collector at tt and slow_cold (`signoff sim` on a development probe deck). The other hv devices of the bias still reach 1.89 V in the power-up run, so that row stays listed.
+
+## The PMOS Mcas left Qcas at the supply with the reference absent
+
+The PMOS Mcas was first judged only in operation, and `make corners` was not run after it. Its next run put Qcas at 1.80 V of Vce in the power-up rows (slow_cold, reference 1 µs late, extracted core), against the 1.6 V vce_max of the npn13G2 card. With no reference Qcas is off, no current flows in Rcas, vcas sits at vdd, and a PMOS diode carrying no current hands nearly all of vcas to its drain, the Qcas collector. The NMOS diode before it held that node a threshold under vcas. The power-up post still described Mcas as that NMOS, with its bulk on vss, so it also read a drain-to-bulk of 1.89 V and a source-to-bulk of 1.80 V that the PMOS, with its well on vcas, does not have; its entry now names the PMOS terminals.
+
+Rcpd, 100 kΩ of rppd (the Rpull snake) from the Qcas collector to vss, keeps about 13 µA in Mcas with the reference absent, so the collector sits one Vsg under vcas. In the power-up rows of `make corners`, with the bias extracted, Qcas then reaches 1.26 V at most (fast_cold, no reference). The worst HBT Vce is now the reference transistor's 1.58 V as the reference arrives at slow_cold, against 1.51 V with the bias as its schematic, and the source-to-bulk row is met at 1.14 V. In operation Rcpd takes about 9 µA through Rcas, which lowers vcas by about 9 mV. It is drawn on the free right side of the bias cell inside its own taps, and the bias sign-off passes DRC and LVS with it.
 
 ## The bias cell drawn
 
