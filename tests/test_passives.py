@@ -22,7 +22,10 @@ def passives(tmp_path_factory):
     done = subprocess.run(["ngspice", "-b", "passives.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     table = read_wrdata(folder / "passives.txt")
-    return {name: table.vector(name, is_complex=True)[0] for name in ("v(ind)", "v(in_a)", "v(out_a)", "v(out_b)")}
+    values = {name: table.vector(name, is_complex=True)[0] for name in ("v(ind)", "v(in_a)", "v(out_a)", "v(out_b)")}
+    table = read_wrdata(folder / "passives17.txt")
+    values.update({name: table.vector(name, is_complex=True)[0] for name in ("v(ind17)", "v(out_c)")})
+    return values
 
 
 def test_inductor_has_q_of_seven_at_24ghz(passives):
@@ -45,4 +48,16 @@ def test_lossless_line_is_matched_and_delays_by_its_length(passives):
 def test_line_at_q_of_seven_loses_beta_length_over_fourteen(passives):
     loss_db = -20 * np.log10(abs(2 * passives["v(out_b)"]))
     expected_db = 20 / np.log(10) * (OMEGA * 1e-3 / VELOCITY) / (2 * 7)
+    assert loss_db == pytest.approx(expected_db, rel=0.03)
+
+
+def test_band_centre_sets_q_of_seven_at_17ghz(passives):
+    impedance = passives["v(ind17)"]
+    assert impedance.imag == pytest.approx(2 * np.pi * 17e9 * 100e-12, rel=1e-6)
+    assert impedance.imag / impedance.real == pytest.approx(7.0, rel=1e-6)
+
+
+def test_line_at_17ghz_loses_beta_length_over_fourteen(passives):
+    loss_db = -20 * np.log10(abs(2 * passives["v(out_c)"]))
+    expected_db = 20 / np.log(10) * (2 * np.pi * 17e9 * 1e-3 / VELOCITY) / (2 * 7)
     assert loss_db == pytest.approx(expected_db, rel=0.03)

@@ -5,6 +5,14 @@
 iind 0 ind dc 0 ac 1
 xind ind 0 ind_q7 l=100p
 
+* the same at a 17 GHz band centre, read at 17 GHz
+iind17 0 ind17 dc 0 ac 1
+xind17 ind17 0 ind_q7 l=100p f0=17e9
+vline17 src_c 0 dc 0 ac 1
+rsrc_c src_c in_c 50
+xline_c in_c out_c 0 line_q7 len=1000u f0=17e9
+rload_c out_c 0 50
+
 * 1 mm lines, lossless and at Q = 7, each fed from 50 ohm and loaded with 50 ohm
 vlossless src_a 0 dc 0 ac 1
 rsrc_a src_a in_a 50
@@ -21,5 +29,7 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 24G 24G
 wrdata passives.txt v(ind) v(in_a) v(out_a) v(out_b)
+ac lin 1 17G 17G
+wrdata passives17.txt v(ind17) v(out_c)
 .endc
 .end
