@@ -1,4 +1,4 @@
-"""Post-processing of ngspice results for the Aqunel 24 GHz differential LNA."""
+"""Post-processing of ngspice results for the Aqunel differential LNA, 24 GHz or its 17 GHz variant."""
 
 from .figures import (
     Pick,

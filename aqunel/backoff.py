@@ -7,8 +7,9 @@ Usage, from the project root, after the signoff sim runs of ``make backoff``::
 
 ``sweep`` reads the runs left in build/backoff/q7 (every corner, Q = 7) and build/backoff/lossless
 (tt, lossless Trans1) and writes backoff.csv and backoff.png there. ``point`` is the post of the
-backoff bench. The chosen length is the default len1 of spice/aqunel.spice, and the NFmin-matched
-length is the one where the lossless Trans1 gives the least NF. The sweep fails if the chosen length
+backoff bench. The chosen length is the default len1 of the band's top level (spice/aqunel.spice,
+or spice/aqunel17.spice with SIGNOFF_BAND=17), and the NFmin-matched length is the one where the
+lossless Trans1 gives the least NF. NF is read at the band centre. The sweep fails if the chosen length
 does not beat the NFmin-matched one on NF at Q = 7, or misses the specification's S11 bound at any corner.
 """
 
@@ -21,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from .config import limit
-from .figures import CENTER
+from .band import center, ghz, match_band, top_level
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .post import Lines
 from .report import run_folder
@@ -29,7 +30,6 @@ from .sparams import value_at
 from .wrdata import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "spice" / "aqunel.spice"
 BENCH = "backoff"
 Q = 7
 LOSSLESS_Q = 1e9
@@ -37,10 +37,11 @@ RUNS = {Q: "q7", LOSSLESS_Q: "lossless"}
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
 
-def chosen_length_um(path=TOP):
+def chosen_length_um(path=None):
+    path = ROOT / top_level()[0] if path is None else path
     found = re.search(r"^\+?.*\blen1=([\d.]+)u\b", Path(path).read_text(), re.M)
     if not found:
-        raise DataError(f"{path}: no default len1 on the aqunel subcircuit")
+        raise DataError(f"{path}: no default len1 on the top-level subcircuit")
     return float(found[1])
 
 
@@ -61,7 +62,7 @@ def worst_match_db(folder):
 def noise_db(folder):
     path = Path(folder) / "noise.txt"
     frequency, density = read_noise(path)
-    return float(noise_figure_db(value_at(frequency, density, CENTER, where=str(path))))
+    return float(noise_figure_db(value_at(frequency, density, center(), where=str(path))))
 
 
 def point_folder(folder, length, corner, q):
@@ -129,7 +130,7 @@ def plot(rows, best, picked, path):
     top.axvline(picked["length_um"], color="tab:green", lw=1)
     top.annotate("chosen", (picked["length_um"], picked["nf_db"]), textcoords="offset points",
                  xytext=(-6, 10), ha="right", color="tab:green")
-    top.set_ylabel("NF at 24 GHz (dB)")
+    top.set_ylabel(f"NF at {ghz(center())} GHz (dB)")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
     for corner in CORNERS:
@@ -138,7 +139,8 @@ def plot(rows, best, picked, path):
     for row, colour in ((best, "tab:red"), (picked, "tab:green")):
         bottom.axvline(row["length_um"], color=colour, lw=1)
     bottom.set_xlabel("Trans1 length (um)")
-    bottom.set_ylabel("worst Sdd11, 23.5-24.5 GHz (dB)")
+    low, high = match_band()
+    bottom.set_ylabel(f"worst Sdd11, {ghz(low)}-{ghz(high)} GHz (dB)")
     bottom.legend(fontsize=8, ncol=2)
     bottom.grid(alpha=0.3)
     figure.suptitle("Aqunel back-off sweep, extracted core, C1 fixed", fontsize=10)

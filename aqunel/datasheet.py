@@ -7,6 +7,9 @@ Usage, from the project root after `signoff sim corners/datasheet.toml lna_sp ln
 
 Every corner of CORNERS must have both runs, and each run must read the drawn cells extracted.
 A missing corner, file or cell, or a garbled file, fails with a message and writes no plot.
+
+Every figure, label and the noise sweep (the centre +-4 GHz) follow the band of SIGNOFF_BAND
+(:mod:`aqunel.band`), 24 GHz when unset, so plots of a 17 GHz run need SIGNOFF_BAND=17 here too.
 """
 
 import argparse
@@ -20,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .band import center, ghz, match_band
 from .config import MODELS, ROOT, drawn_cells, limit, project_limit
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import band_mask, db, load_settings, rollett, value_at
@@ -30,7 +34,8 @@ CONFIG = "corners/datasheet.toml"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 SP_BENCH = "lna_sp"
 NOISE_BENCH = "lna_noise_band"
-NOISE_BAND = (20e9, 28e9)
+# the noise sweep of lna_noise_band reaches 4 GHz either side of the band centre
+NOISE_SPAN = 4e9
 COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
 MODE_STYLES = {"dd": "-", "cc": "--"}
 PLOT_SIZE = (6, 4)
@@ -81,7 +86,7 @@ def common_grid(portsets, where):
 def read_noise_band(folder):
     path = Path(folder) / "noise.txt"
     frequency, density = read_noise(path)
-    band_mask(frequency, *NOISE_BAND, where=str(path))
+    band_mask(frequency, *noise_band(), where=str(path))
     return frequency, noise_figure_db(density)
 
 
@@ -120,12 +125,20 @@ def load_corners(root, corners=CORNERS, drawn=None):
 
 # figures
 
-def nf_at(corner, frequency=figures.CENTER):
+def noise_band():
+    """The span of the noise sweep: 20 to 28 GHz, or 13 to 21 GHz."""
+    middle = center()
+    return (middle - NOISE_SPAN, middle + NOISE_SPAN)
+
+
+def nf_at(corner, frequency=None):
+    frequency = center() if frequency is None else frequency
     return float(value_at(corner.noise_frequency, corner.nf_db, frequency, where=f"{corner.name} NF"))
 
 
-def worst_nf(frequency, nf, band=figures.MATCH_BAND, where="NF"):
-    """Largest NF in the band and the frequency where it occurs."""
+def worst_nf(frequency, nf, band=None, where="NF"):
+    """Largest NF in the band (default the match band) and the frequency where it occurs."""
+    band = match_band() if band is None else band
     mask = band_mask(frequency, *band, where=where)
     index = int(np.argmax(nf[mask]))
     return float(nf[mask][index]), float(frequency[mask][index])
@@ -154,6 +167,7 @@ def common_mode_peak(portset, low, high):
 def sheet_figures(corner):
     """The figures that repeat a row of the specification, by row name."""
     top = corner.portsets[corner.settings[0]]
+    low, high = match_band()
     nf_worst, _ = worst_nf(corner.noise_frequency, corner.nf_db, where=f"{corner.name} NF")
     return {
         "s21": figures.transmission_db(top),
@@ -161,19 +175,20 @@ def sheet_figures(corner):
         "nf_band": nf_worst,
         "s11": figures.worst_reflection_db(corner.portsets).value,
         "scc11": figures.worst_reflection_db(corner.portsets, mode="cc").value,
-        "cm_peak_below": common_mode_peak(top, 1e9, figures.MATCH_BAND[0]),
-        "cm_peak_above": common_mode_peak(top, figures.MATCH_BAND[1], 60e9),
+        "cm_peak_below": common_mode_peak(top, 1e9, low),
+        "cm_peak_above": common_mode_peak(top, high, 60e9),
         "stability_k": figures.min_k(corner.portsets).value,
         "stability_delta": figures.max_delta(corner.portsets).value,
     }
 
 
+# {centre} and {band} name the band centre and the match band of the run
 SHEET_ROWS = {
-    "s21": ("Sdd21 at 24 GHz, maximum gain (dB)", "{:.2f}"),
-    "nf": ("NF at 24 GHz (dB)", "{:.2f}"),
-    "nf_band": ("Worst NF, 23.5 to 24.5 GHz (dB)", "{:.2f}"),
-    "s11": ("Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB)", "{:.2f}"),
-    "scc11": ("Worst Scc11, 23.5 to 24.5 GHz, every AGC setting (dB)", "{:.2f}"),
+    "s21": ("Sdd21 at {centre} GHz, maximum gain (dB)", "{:.2f}"),
+    "nf": ("NF at {centre} GHz (dB)", "{:.2f}"),
+    "nf_band": ("Worst NF, {band} GHz (dB)", "{:.2f}"),
+    "s11": ("Worst Sdd11, {band} GHz, every AGC setting (dB)", "{:.2f}"),
+    "scc11": ("Worst Scc11, {band} GHz, every AGC setting (dB)", "{:.2f}"),
     "cm_peak_below": ("Common-mode gain peak below the band, Scc21 at maximum gain", "{:.1f} dB at {:.2f} GHz"),
     "cm_peak_above": ("Common-mode gain peak above the band, Scc21 at maximum gain", "{:.1f} dB at {:.2f} GHz"),
     "stability_k": ("Least K, 1 to 60 GHz, dd and cc", "{:.2f}"),
@@ -187,7 +202,10 @@ def sheet_table(corners):
         "| Row | Figure | " + " | ".join(values) + " |",
         "|---|---|" + "---|" * len(values),
     ]
+    low, high = match_band()
+    names = {"centre": ghz(center()), "band": f"{ghz(low)} to {ghz(high)}"}
     for row, (label, style) in SHEET_ROWS.items():
+        label = label.format(**names)
         cells = [style.format(*value) if isinstance(value, tuple) else style.format(value)
                  for value in (values[name][row] for name in values)]
         lines.append(f"| {row} | {label} | " + " | ".join(cells) + " |")
@@ -250,12 +268,12 @@ def plot_sparams(corners):
         match_axis.plot(frequency, db(dd.s[:, 1, 1]), color=colour, lw=1.0, ls="--")
         match_axis.plot(frequency, db(cc.s[:, 0, 0]), color=colour, lw=0.8, ls=":")
 
-    low, high = figures.MATCH_BAND
+    low, high = match_band()
     for axis in axes:
         axis.axvspan(low / 1e9, high / 1e9, color="0.88", zorder=0)
-    gain_axis.plot([figures.CENTER / 1e9], [limit("s21", "min")], "kv", ms=5, label="specification")
+    gain_axis.plot([center() / 1e9], [limit("s21", "min")], "kv", ms=5, label="specification")
     gain_axis.plot([], [], "k:", lw=1.0, label="Scc21")
-    rejection_axis.plot([figures.CENTER / 1e9], [project_limit("cmrr", "min")], "k^", ms=5, label="project row")
+    rejection_axis.plot([center() / 1e9], [project_limit("cmrr", "min")], "k^", ms=5, label="project row")
     match_axis.hlines(limit("s11", "max"), low / 1e9, high / 1e9, colors="k", lw=3, label="Sdd11 specification")
     match_axis.plot([], [], "k-", lw=1.2, label="Sdd11")
     match_axis.plot([], [], "k--", lw=1.0, label="Sdd22")
@@ -280,12 +298,13 @@ def plot_nf_band(corners):
     for corner in corners:
         axis.plot(corner.noise_frequency / 1e9, corner.nf_db, ".-", color=COLOURS[corner.name], lw=1.2, ms=3,
                   label=corner.name)
-    low, high = figures.MATCH_BAND
-    axis.axvspan(low / 1e9, high / 1e9, color="0.9", zorder=0, label="23.5 to 24.5 GHz")
-    axis.plot([figures.CENTER / 1e9], [limit("nf", "max")], "k^", ms=5, label="specification, 24 GHz")
+    low, high = match_band()
+    axis.axvspan(low / 1e9, high / 1e9, color="0.9", zorder=0, label=f"{ghz(low)} to {ghz(high)} GHz")
+    axis.plot([center() / 1e9], [limit("nf", "max")], "k^", ms=5, label=f"specification, {ghz(center())} GHz")
     axis.set_xlabel("Frequency (GHz)", fontsize=9)
     axis.set_ylabel("Differential NF (dB)", fontsize=9)
-    axis.set_xlim(NOISE_BAND[0] / 1e9, NOISE_BAND[1] / 1e9)
+    low, high = noise_band()
+    axis.set_xlim(low / 1e9, high / 1e9)
     axis.legend(fontsize=7, ncol=3)
     note = caption(NOISE_BENCH, corners) + ", maximum gain\n" + SHOT_NOISE_NOTE.removeprefix("note: ")
     finish(figure, axes, "Aqunel noise figure, 100 Ω differential source", note, bottom=0.1)
@@ -308,7 +327,7 @@ def plot_agc_steps(corners):
     others = [corner.name for corner in corners if corner.name != "tt"]
     if others:
         axis.plot([], [], color="0.5", lw=0.7, alpha=0.6, label="faint: " + ", ".join(others))
-    axis.axvline(figures.CENTER / 1e9, color="k", lw=0.6, ls=":")
+    axis.axvline(center() / 1e9, color="k", lw=0.6, ls=":")
     axis.set_xlabel("Frequency (GHz)", fontsize=9)
     axis.set_ylabel("Sdd21 (dB)", fontsize=9)
     axis.set_xlim(0, 60)
@@ -380,7 +399,7 @@ def noise_band_lines(folder):
     where = str(Path(folder) / "noise.txt")
     worst, at = worst_nf(frequency, nf, where=where)
     return [
-        f"nf_db = {float(value_at(frequency, nf, figures.CENTER, where=where)):.6g}",
+        f"nf_db = {float(value_at(frequency, nf, center(), where=where)):.6g}",
         f"nf_band_worst_db = {worst:.6g}",
         f"nf_band_worst_ghz = {at / 1e9:.6g}",
         SHOT_NOISE_NOTE,

@@ -3,6 +3,9 @@
 Every picker takes an ordered dict ``{setting: PortSet}`` as built by
 :func:`aqunel.sparams.load_settings` and returns a :class:`Pick` that records
 where the worst value was found.
+
+Frequencies and bands left out default to those of the run's band (:mod:`aqunel.band`): the
+centre, and the match band of the centre +-0.5 GHz.
 """
 
 import re
@@ -10,11 +13,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .band import center, match_band
 from .sparams import band_mask, db, rollett, value_at
 from .wrdata import DataError
 
-CENTER = 24e9
-MATCH_BAND = (23.5e9, 24.5e9)
 STABILITY_BAND = (1e9, 60e9)
 MODES = ("dd", "cc")
 
@@ -61,8 +63,9 @@ def _entry(m, n):
     return lambda network: db(network.s[:, m - 1, n - 1])
 
 
-def worst_reflection_db(portsets, port=1, mode="dd", band=MATCH_BAND):
-    """Largest |S_port,port| in dB over the band and all settings."""
+def worst_reflection_db(portsets, port=1, mode="dd", band=None):
+    """Largest |S_port,port| in dB over the band (default the match band) and all settings."""
+    band = match_band() if band is None else band
     return _pick(portsets, (mode,), band, _entry(port, port), largest=True)
 
 
@@ -76,8 +79,9 @@ def max_delta(portsets, modes=MODES, band=STABILITY_BAND):
     return _pick(portsets, modes, band, lambda network: rollett(network)[1], largest=True)
 
 
-def transmission_db(portset, to_port=2, from_port=1, mode="dd", frequency=CENTER):
-    """|S_to,from| in dB of one setting at one frequency."""
+def transmission_db(portset, to_port=2, from_port=1, mode="dd", frequency=None):
+    """|S_to,from| in dB of one setting at one frequency (default the band centre)."""
+    frequency = center() if frequency is None else frequency
     network = _two_port(portset, mode)
     where = f"setting {portset.setting} ({mode})"
     value = value_at(network.f, network.s[:, to_port - 1, from_port - 1], frequency, where)
@@ -87,19 +91,21 @@ def transmission_db(portset, to_port=2, from_port=1, mode="dd", frequency=CENTER
     return result
 
 
-def rejection_db(portset, frequency=CENTER):
+def rejection_db(portset, frequency=None):
     """Common-mode rejection of one setting: |Sdd21| less |Scc21| in dB."""
+    frequency = center() if frequency is None else frequency
     return transmission_db(portset, mode="dd", frequency=frequency) - transmission_db(
         portset, mode="cc", frequency=frequency
     )
 
 
-def conversion_rejection_db(portset, frequency=CENTER):
+def conversion_rejection_db(portset, frequency=None):
     """Rejection under mode conversion of one setting: |Sdd21| less |Sdc21| in dB.
 
     Sdc21 is the differential output for a common-mode drive, which a symmetric circuit does
     not have, so this is the figure that mismatch between the halves sets.
     """
+    frequency = center() if frequency is None else frequency
     where = f"setting {portset.setting} (dc)"
     sdc21 = value_at(portset.dd.f, portset.dc[:, 1, 0], frequency, where)
     if not np.isfinite(sdc21):
@@ -107,8 +113,9 @@ def conversion_rejection_db(portset, frequency=CENTER):
     return transmission_db(portset, mode="dd", frequency=frequency) - float(db(sdc21))
 
 
-def worst_transmission_db(portsets, to_port=1, from_port=2, mode="dd", frequency=CENTER):
+def worst_transmission_db(portsets, to_port=1, from_port=2, mode="dd", frequency=None):
     """Largest |S_to,from| in dB at one frequency over all settings (default: reverse isolation)."""
+    frequency = center() if frequency is None else frequency
     best = None
     for setting, portset in portsets.items():
         value = transmission_db(portset, to_port, from_port, mode, frequency)
@@ -130,8 +137,9 @@ def agc_order(settings):
     return sorted(numbers, key=numbers.get)
 
 
-def agc_range_db(portsets, frequency=CENTER):
+def agc_range_db(portsets, frequency=None):
     """Sdd21 at maximum gain minus Sdd21 at minimum gain, in dB."""
+    frequency = center() if frequency is None else frequency
     order = agc_order(portsets)
     if len(order) < 2:
         raise DataError(f"AGC range needs at least two settings, found: {', '.join(order) or 'none'}")

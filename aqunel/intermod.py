@@ -6,7 +6,8 @@ Usage, as the post of benches/two_tone.sp::
 
 Reads two_tone.txt (scale time, v(src_p) v(src_n) v(out_p) v(out_n)) and writes intermod.csv.
 Powers are per tone: available from the 100 ohm source at the input, into the 100 ohm load at
-the output. The intercept of each step is Pin + (Pout - Pim3) / 2.
+the output. The intercept of each step is Pin + (Pout - Pim3) / 2. The tones are 0.1 GHz under and
+over the band centre, 24 GHz, or 17 GHz with SIGNOFF_BAND=17 (:mod:`aqunel.band`), as the deck puts them.
 """
 
 import argparse
@@ -16,17 +17,24 @@ from pathlib import Path
 
 import numpy as np
 
+from .band import center
 from .post import dbm_list, spice_number
 from .tone import tone_phasor
 from .wrdata import DataError, read_wrdata
 
-TONES = (23.9e9, 24.1e9)
+TONE_OFFSET = 0.1e9
 LOAD_RESISTANCE = 100.0
 LEVEL_TOLERANCE_DB = 0.1
 
 
-def products(tones=TONES):
-    low, high = tones
+def band_tones():
+    """The two tones of the band: 23.9 and 24.1 GHz, or 16.9 and 17.1 GHz."""
+    middle = center()
+    return (middle - TONE_OFFSET, middle + TONE_OFFSET)
+
+
+def products(tones=None):
+    low, high = band_tones() if tones is None else tones
     return (2 * low - high, 2 * high - low)
 
 
@@ -38,7 +46,8 @@ def available_dbm(emf_amplitude, resistance=LOAD_RESISTANCE):
     return 10 * np.log10(np.abs(emf_amplitude) ** 2 / (8 * resistance) / 1e-3)
 
 
-def step_rows(path, levels, segment, window, tones=TONES):
+def step_rows(path, levels, segment, window, tones=None):
+    tones = band_tones() if tones is None else tones
     table = read_wrdata(path, scale="time")
     time = table.scale
     source = table.vector("v(src_p)", is_complex=False) - table.vector("v(src_n)", is_complex=False)

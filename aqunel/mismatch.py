@@ -10,7 +10,8 @@ writes table.md beside them. The schematic run is there because signoff's extrac
 devices: each half's five drawn Q1 instances reach the extracted netlist as one nx=10 device, which
 draws one area for all five, so only the schematic shows what the split does to the rejection. A sample whose ngspice log
 holds an error line is listed in the table as failed, and the command then exits 1; a sample with a
-clean log but no figure fails at once.
+clean log but no figure fails at once. The table names the band centre of SIGNOFF_BAND
+(:mod:`aqunel.band`), 24 GHz when unset.
 """
 
 import argparse
@@ -19,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .band import center, ghz
 from .config import project_limit
 from .typ import check_log
 from .wrdata import DataError
@@ -71,6 +73,7 @@ def spread_line(name, values, unit):
 
 def report(out, samples, hot_samples):
     out = Path(out)
+    centre = ghz(center())
     floor = project_limit("cmrr_mismatch", "min")
     rejection, failed_tt = sample_values(out / "tt", "lna_mismatch", "cmrr_mismatch_db", "tt", samples)
     schematic, failed_schematic = sample_values(out / "tt_schematic", "lna_mismatch", "cmrr_mismatch_db", "tt",
@@ -89,7 +92,7 @@ def report(out, samples, hot_samples):
         f"Made by `{COMMAND}` (signoff sim of corners/mismatch.toml on the cells as signoff/aqunel.toml reads them), "
         f"{samples} fixed-seed samples at tt and the first {hot_samples} of the same seeds at slow_hot.",
         "",
-        "| Sdd21 less Sdc21 at 24 GHz, tt (dB) | Extracted | Schematic |",
+        f"| Sdd21 less Sdc21 at {centre} GHz, tt (dB) | Extracted | Schematic |",
         "|---|---|---|",
         *rejection_lines(rejection, schematic, floor),
         "",
@@ -98,9 +101,9 @@ def report(out, samples, hot_samples):
         "",
         "| Figure | Least | Median | Greatest | Sigma | Unit |",
         "|---|---|---|---|---|---|",
-        spread_line("Sdd21 at 24 GHz, tt", gain, "dB"),
-        spread_line("Sdd21 at 24 GHz, slow_hot", hot_gain, "dB"),
-        spread_line("NF at 24 GHz, slow_hot", hot_nf, "dB"),
+        spread_line(f"Sdd21 at {centre} GHz, tt", gain, "dB"),
+        spread_line(f"Sdd21 at {centre} GHz, slow_hot", hot_gain, "dB"),
+        spread_line(f"NF at {centre} GHz, slow_hot", hot_nf, "dB"),
         "",
     ]
     if failures:

@@ -1,4 +1,4 @@
-"""Friis model of the two stages at 24 GHz, from their single-tone sweeps and noise runs.
+"""Friis model of the two stages at the band centre, from their single-tone sweeps and noise runs.
 
 Each stage is a describing function y = (c1 + c3 |x|^2) x on peak phasors, where c1 is
 its voltage gain and c3 = 3/4 a3 holds the cubic coefficient a3 of y = a1 x + a3 x^3.

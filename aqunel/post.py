@@ -10,7 +10,9 @@ Usage, from the project root::
     python3 -m aqunel.post bias_loop <folder>
     python3 -m aqunel.post power_up <folder>
 
-Numbers take SPICE suffixes (24g, 100n). Files and columns read, by name:
+Numbers take SPICE suffixes (24g, 100n). Every frequency left out is the band centre, 24 GHz, or
+17 GHz where SIGNOFF_BAND=17 (see :mod:`aqunel.band`); the match band is the centre +-0.5 GHz. Any
+other SIGNOFF_BAND fails every bench. Files and columns read, by name:
 
 lna_sp
     ``ac_<setting>_<port>.txt`` for every setting agcN and every port in_p,
@@ -75,6 +77,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .band import band_ghz, center
 from .loop import closed_loop_peaking, phase_margin_bound_deg
 from .powerup import peak_voltages
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
@@ -185,8 +188,9 @@ def post_lna_sp(folder):
 
 
 # mismatch
-def post_lna_mismatch(folder, frequency=figures.CENTER):
+def post_lna_mismatch(folder, frequency=None):
     lines = Lines()
+    frequency = center() if frequency is None else frequency
     portset = load_settings(folder, ["agc0"])["agc0"]
     se = portset.se
     where = f"{folder} (agc0)"
@@ -359,15 +363,15 @@ def parse_args(argv):
 
     mismatch = benches.add_parser("lna_mismatch", help="rejection under mode conversion and output imbalance")
     mismatch.add_argument("folder")
-    mismatch.add_argument("--freq", type=spice_number, default=figures.CENTER, help="default 24g")
+    mismatch.add_argument("--freq", type=spice_number, help="default the band centre, 24g or 17g")
 
     noise = benches.add_parser("lna_noise", help="noise figure")
     noise.add_argument("folder")
-    noise.add_argument("--freq", type=spice_number, default=figures.CENTER, help="default 24g")
+    noise.add_argument("--freq", type=spice_number, help="default the band centre, 24g or 17g")
 
     tone = benches.add_parser("lna_tone", help="transient gain, power and bias currents")
     tone.add_argument("folder")
-    tone.add_argument("--freq", type=spice_number, default=figures.CENTER, help="tone frequency, default 24g")
+    tone.add_argument("--freq", type=spice_number, help="tone frequency, default the band centre, 24g or 17g")
     tone.add_argument("--window", type=spice_number, default=TONE_WINDOW, help="averaging window at the end, default 1n")
     tone.add_argument("--levels", type=dbm_list, help="available powers of the segments, first is the reference")
     tone.add_argument("--segment", type=spice_number, help="length of each level's segment")
@@ -391,14 +395,19 @@ def parse_args(argv):
 def main(argv=None):
     args = parse_args(argv)
     try:
+        # every bench refuses a band that no top level is drawn for, those that read no frequency too
+        band_ghz()
+        frequency = getattr(args, "freq", None)
+        if frequency is None:
+            frequency = center()
         if args.bench == "lna_sp":
             lines = post_lna_sp(args.folder)
         elif args.bench == "lna_mismatch":
-            lines = post_lna_mismatch(args.folder, args.freq)
+            lines = post_lna_mismatch(args.folder, frequency)
         elif args.bench == "lna_noise":
-            lines = post_lna_noise(args.folder, args.freq)
+            lines = post_lna_noise(args.folder, frequency)
         elif args.bench == "lna_tone":
-            lines = post_lna_tone(args.folder, args.freq, args.window, args.levels, args.segment)
+            lines = post_lna_tone(args.folder, frequency, args.window, args.levels, args.segment)
         elif args.bench == "bias_step":
             lines = post_bias_step(args.folder, args.edge, args.final)
         elif args.bench == "power_up":

@@ -1,4 +1,4 @@
-"""Readable summary of the typical run at 24 GHz, plus its Touchstone file.
+"""Readable summary of the typical run at the band centre, plus its Touchstone file.
 
 Usage, from the project root::
 
@@ -6,6 +6,7 @@ Usage, from the project root::
 
 Reads ``ac_<setting>_<port>.txt`` for the four ports (see :mod:`aqunel.post`) and,
 if present, ``noise.txt``. Writes the single-ended 4-port at maximum gain to ``out.s4p``.
+The band centre is 24 GHz, or 17 GHz with SIGNOFF_BAND=17 (:mod:`aqunel.band`).
 """
 
 import argparse
@@ -14,7 +15,8 @@ import re
 import sys
 from pathlib import Path
 
-from .figures import CENTER, MATCH_BAND, transmission_db, worst_reflection_db
+from .band import center, match_band
+from .figures import transmission_db, worst_reflection_db
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import PORTS, Z0, load_setting, load_settings, rollett, value_at
 from .wrdata import DataError
@@ -60,11 +62,13 @@ def write_touchstone(portset, path, source=""):
     return path
 
 
-def build_report(folder, frequency=CENTER, noise_path=None):
-    """Table lines for one folder; raises DataError on anything unusable.
+def build_report(folder, frequency=None, noise_path=None):
+    """Table lines for one folder at ``frequency`` (default the band centre); raises DataError on anything unusable.
 
     A noise file named by ``noise_path`` must exist; without it, ``noise.txt`` in the folder is used if there.
     """
+    frequency = center() if frequency is None else frequency
+    low, high = match_band()
     portset = load_setting(folder, SETTING)
     portsets = load_settings(folder)
     rows = []
@@ -77,8 +81,8 @@ def build_report(folder, frequency=CENTER, noise_path=None):
             rows.append((f"S{mode}{to_port}{from_port}", value, "8.2f", "dB", ""))
 
     # output match over the band
-    for label, pick in (("Sdd22 worst, agc0", worst_reflection_db({SETTING: portset}, port=2)),
-                        ("Sdd22 worst, any AGC", worst_reflection_db(portsets, port=2))):
+    for label, pick in (("Sdd22 worst, agc0", worst_reflection_db({SETTING: portset}, port=2, band=(low, high))),
+                        ("Sdd22 worst, any AGC", worst_reflection_db(portsets, port=2, band=(low, high)))):
         rows.append((label, pick.value, "8.2f", "dB", f"in {pick.setting} at {pick.frequency / 1e9:.3f} GHz"))
 
     # stability
@@ -105,7 +109,6 @@ def build_report(folder, frequency=CENTER, noise_path=None):
         if math.isnan(value) or (math.isinf(value) and not label.startswith("K ")):
             raise DataError(f"{label} is {value}")
 
-    low, high = MATCH_BAND
     lines = [f"Aqunel, setting {SETTING}, at {frequency / 1e9:.3f} GHz "
              f"(worst Sdd22 over {low / 1e9:g} to {high / 1e9:g} GHz)", ""]
     lines += [f"  {label:<22}{value:{spec}} {unit}  {note}".rstrip() for label, value, spec, unit, note in rows]

@@ -3,7 +3,8 @@
 The deck writes its levels to ``schedule.txt`` (start_dbm, stop_dbm, step_db, segment_s and ramp_s,
 one ``key value`` a line) and its waveforms to ``strong.txt``: ``v(src_p)``, ``v(src_n)`` and every
 net that a device of :func:`aqunel.powerup.signal_path_devices` touches. Each level is read over
-the last ``--window`` of its segment, where the bias has settled.
+the last ``--window`` of its segment, where the bias has settled. The tone is at the band centre,
+24 GHz, or 17 GHz with SIGNOFF_BAND=17 (:mod:`aqunel.band`), unless ``--freq`` says otherwise.
 """
 
 import argparse
@@ -15,13 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .band import center
 from .post import LEVEL_TOLERANCE_DB, Lines, available_power_dbm, spice_number
 from .powerup import signal_path_devices, terminal_voltages
 from .tone import tone_phasor
 from .wrdata import DataError, read_wrdata
 
 SCHEDULE_KEYS = ("start_dbm", "stop_dbm", "step_db", "segment_s", "ramp_s")
-FREQUENCY = 24e9
 WINDOW = 4e-9
 # the simulator's own steps must resolve the crest of the tone
 MIN_POINTS_PER_PERIOD = 16
@@ -97,8 +98,9 @@ def level_name(level):
     return f"{level:g}".replace("-", "m").replace(".", "p")
 
 
-def level_peaks(folder, window=WINDOW, frequency=FREQUENCY):
+def level_peaks(folder, window=WINDOW, frequency=None):
     """Peak |V| of every terminal pair of every signal-path device over the settled part of each level."""
+    frequency = center() if frequency is None else frequency
     folder = Path(folder)
     schedule = read_schedule(folder / "schedule.txt")
     if not 0 < window <= schedule.segment - schedule.ramp:
@@ -171,7 +173,7 @@ def write_csv(path, peaks):
                              f"{peak.margin:.4f}"))
 
 
-def post_strong(folder, window=WINDOW, frequency=FREQUENCY):
+def post_strong(folder, window=WINDOW, frequency=None):
     lines = Lines()
     schedule, peaks = level_peaks(folder, window, frequency)
     if not peaks:
@@ -204,14 +206,15 @@ def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python3 -m aqunel.strong", description="Absolute maximum input.")
     parser.add_argument("folder")
     parser.add_argument("--window", type=spice_number, default=WINDOW, help="read at the end of each segment, default 4n")
-    parser.add_argument("--freq", type=spice_number, default=FREQUENCY, help="tone frequency, default 24g")
+    parser.add_argument("--freq", type=spice_number, help="tone frequency, default the band centre, 24g or 17g")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     args = parse_args(argv)
     try:
-        lines = post_strong(args.folder, args.window, args.freq)
+        frequency = center()
+        lines = post_strong(args.folder, args.window, frequency if args.freq is None else args.freq)
     except (ValueError, OSError) as error:
         print(f"aqunel.strong: error: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,12 @@ def _run_ngspice(deck, dut, folder):
     return folder
 
 
+@pytest.fixture(autouse=True)
+def band_unset(monkeypatch):
+    """Every test reads the 24 GHz band unless it sets SIGNOFF_BAND itself, whatever the shell holds."""
+    monkeypatch.delenv("SIGNOFF_BAND", raising=False)
+
+
 @pytest.fixture
 def ngspice(tmp_path):
     if shutil.which("ngspice") is None:

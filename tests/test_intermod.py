@@ -15,7 +15,7 @@ def write_record(path, levels, a1=10.0, a3=-50.0, stop=None, step=1e-12):
     time = np.arange(0, (stop or SEGMENT * len(levels)) + step / 2, step)
     index = np.minimum((time // SEGMENT).astype(int), len(levels) - 1)
     emf = np.sqrt(8 * 100 * 1e-3 * 10 ** (np.asarray(levels, dtype=float)[index] / 10))
-    tones = sum(np.sin(2 * np.pi * tone * time) for tone in intermod.TONES)
+    tones = sum(np.sin(2 * np.pi * tone * time) for tone in intermod.band_tones())
     source = emf * tones
     x = source / 2
     output = a1 * x + a3 * x**3

@@ -13,7 +13,7 @@ def write_corner(folder, corner, s21_error):
     place = folder / "sim" / "spec" / "model" / corner
     place.mkdir(parents=True)
     figures = {key: 1.0 for key in FIGURES} | {"s21_error_db": s21_error}
-    result = {"figures": figures, "levels_dbm": [-50, -37.5, -25],
+    result = {"figures": figures, "frequency_hz": 24e9, "levels_dbm": [-50, -37.5, -25],
               "stages": {"stage1": {"gain": [9.0, 0.0], "cubic": [-20.0, 0.0], "noise_factor": 2.0},
                          "stage2": {"gain": [0.6, 0.0], "cubic": [-0.2, 0.0], "noise_factor": 2.5}},
               "sweep": {"emf": [[0.01, 0.0], [0.02, 0.0], [0.04, 0.0]], "out": [[0.05, 0.0], [0.1, 0.0], [0.19, 0.0]]}}
