@@ -8,6 +8,11 @@ signoff sets SIGNOFF_HEADER (models, temperature, vdd) and SIGNOFF_NETLIST (the 
 signoff reads them, extracted where drawn). Every deck of benches/model/ runs in that folder,
 one after the other. The LNA is cut at the stage-2 input pins, with Trans2 on the stage-1 side.
 The figures go to stdout as name = value and, with the sweeps, to model.json.
+
+Each deck includes the passives and both top levels from $ROOT/spice/ and picks its instances
+with the band parameter. The band comes from SIGNOFF_BAND (:mod:`aqunel.band`): it is appended to
+every deck as its last ``.param band``, after the deck's default of 24 and after any copy in the
+header, and every deck is read at that band's centre.
 """
 
 import argparse
@@ -21,6 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .band import band_ghz, center
 from .noise import read_noise
 from .sparams import value_at
 from .tone import tone_phasor
@@ -28,9 +34,6 @@ from .wrdata import DataError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-TOP = ROOT / "spice" / "aqunel.spice"
-PASSIVES = ROOT / "spice" / "passives.spice"
-FREQUENCY = 24e9
 LEVELS_DBM = (-50.0, -43.75, -37.5, -31.25, -25.0)
 SEGMENT = 6e-9
 WINDOW = 2e-9
@@ -49,21 +52,25 @@ def environment_path(name):
     return Path(value)
 
 
-def deck_text(name, params=None, top=TOP):
-    """The deck of benches/model/ with the corner's header, the cells and the top level in front."""
+def deck_text(name, params=None):
+    """The deck of benches/model/ with the corner's header and the cells in front, $ROOT resolved.
+
+    The band of the run and ``params`` go after the deck's own .params.
+    """
     title, _, body = (DECKS / f"{name}.sp").read_text().partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
     end = re.search(r"^\.end\s*\Z", body, re.M | re.I)
     if not end:
         raise SimulationError(f"{name}.sp: no .end on the last line")
-    includes = [environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"), PASSIVES, top]
+    includes = [environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")]
     # the last .param wins, so the run's values go after the deck's defaults
-    extra = "".join(f".param {key}={value:.9g}\n" for key, value in (params or {}).items())
+    extra = "".join(f".param {key}={value:.9g}\n" for key, value in ({"band": band_ghz()} | (params or {})).items())
     return "\n".join([title, *(f".include {path}" for path in includes)]) + "\n" + body[:end.start()] + extra + body[end.start():]
 
 
-def simulate(folder, name, params=None, top=TOP):
+def simulate(folder, name, params=None):
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(deck_text(name, params, top))
+    deck.write_text(deck_text(name, params))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
@@ -76,23 +83,23 @@ def differential(table, positive, negative):
     return table.vector(positive) - table.vector(negative)
 
 
-def single_point(path, positive, negative):
+def single_point(path, positive, negative, frequency=None):
     table = read_wrdata(path, scale="frequency")
     value = differential(table, positive, negative)
-    return complex(value_at(table.scale, value, FREQUENCY, where=str(path)))
+    return complex(value_at(table.scale, value, center() if frequency is None else frequency, where=str(path)))
 
 
-def noise_density(path):
-    frequency, density = read_noise(path)
-    return float(value_at(frequency, density, FREQUENCY, where=str(path)))
+def noise_density(path, frequency=None):
+    grid, density = read_noise(path)
+    return float(value_at(grid, density, center() if frequency is None else frequency, where=str(path)))
 
 
-def zsource_text(impedance):
-    """One side of the stage-1 output impedance as a parallel R and C, or R and L, at 24 GHz."""
+def zsource_text(impedance, frequency=None):
+    """One side of the stage-1 output impedance as a parallel R and C, or R and L, at the band centre."""
     admittance = 1 / impedance
     if admittance.real <= 0:
         raise DataError(f"stage-1 output impedance {impedance:.4g} ohm has no positive real part")
-    omega = 2 * np.pi * FREQUENCY
+    omega = 2 * np.pi * (center() if frequency is None else frequency)
     lines = [".subckt zsource a b", f"rpar a b {1 / admittance.real:.9g} noisy=0"]
     if admittance.imag >= 0:
         lines.append(f"cpar a b {admittance.imag / omega:.9g}")
@@ -101,14 +108,15 @@ def zsource_text(impedance):
     return "\n".join(lines + [".ends zsource"]) + "\n"
 
 
-def step_phasors(path, pairs, levels, segment=SEGMENT, window=WINDOW):
+def step_phasors(path, pairs, levels, segment=SEGMENT, window=WINDOW, frequency=None):
     """Phasor of each differential pair in the last window of every step."""
+    frequency = center() if frequency is None else frequency
     table = read_wrdata(path, scale="time")
     time = table.scale
     ends = [segment * (index + 1) for index in range(len(levels))]
     if time[-1] < ends[-1] * (1 - 1e-9):
         raise DataError(f"{path}: record ends at {time[-1]:.6g} s, before the last step at {ends[-1]:.6g} s")
-    return {name: np.array([tone_phasor(time, differential(table, *nodes), FREQUENCY, (stop - window, stop))
+    return {name: np.array([tone_phasor(time, differential(table, *nodes), frequency, (stop - window, stop))
                             for stop in ends]) for name, nodes in pairs.items()}
 
 
@@ -126,42 +134,45 @@ def stage_fit(inputs, outputs, factor):
     return model.Stage(c1, c3, factor), model.fit_residual_db(inputs, outputs, c1, c3)
 
 
-def run(folder, top=TOP, segment=SEGMENT, window=WINDOW):
+def run(folder, segment=SEGMENT, window=WINDOW):
     folder = Path(folder)
-    result = {"frequency_hz": FREQUENCY, "levels_dbm": list(LEVELS_DBM)}
+    frequency = center()
+    result = {"band_ghz": band_ghz(), "frequency_hz": frequency, "levels_dbm": list(LEVELS_DBM)}
 
     # stage 1 open at the stage-2 pins: output impedance, open gain, noise
-    simulate(folder, "front_small", top=top)
-    open_gain = single_point(folder / "front_open.txt", "v(in2_p)", "v(in2_n)")
-    zout = single_point(folder / "front_zout.txt", "v(in2_p)", "v(in2_n)")
-    first_factor = model.noise_factor(noise_density(folder / "front_noise.txt"), model.SOURCE_RESISTANCE)
+    simulate(folder, "front_small")
+    open_gain = single_point(folder / "front_open.txt", "v(in2_p)", "v(in2_n)", frequency)
+    zout = single_point(folder / "front_zout.txt", "v(in2_p)", "v(in2_n)", frequency)
+    first_factor = model.noise_factor(noise_density(folder / "front_noise.txt", frequency), model.SOURCE_RESISTANCE)
     first_available = model.available_gain(open_gain, zout.real)
 
     # the whole LNA, small signal
-    simulate(folder, "lna_small", top=top)
-    sdd21 = 2 * single_point(folder / "lna_ac.txt", "v(out_p)", "v(out_n)")
-    first_ac = single_point(folder / "lna_ac.txt", "v(xdut.in2_p)", "v(xdut.in2_n)")
-    whole_factor = model.noise_factor(noise_density(folder / "lna_noise.txt"), model.SOURCE_RESISTANCE)
+    simulate(folder, "lna_small")
+    sdd21 = 2 * single_point(folder / "lna_ac.txt", "v(out_p)", "v(out_n)", frequency)
+    first_ac = single_point(folder / "lna_ac.txt", "v(xdut.in2_p)", "v(xdut.in2_n)", frequency)
+    whole_factor = model.noise_factor(noise_density(folder / "lna_noise.txt", frequency), model.SOURCE_RESISTANCE)
 
     # stage 2 from the stage-1 output impedance, small signal
-    (folder / "zsource.spice").write_text(zsource_text(zout / 2))
-    simulate(folder, "back_small", top=top)
-    input_share = single_point(folder / "back_ac.txt", "v(in2_p)", "v(in2_n)")
-    second_ac = single_point(folder / "back_ac.txt", "v(out_p)", "v(out_n)") / input_share
-    second_factor = model.noise_factor(noise_density(folder / "back_noise.txt"), zout.real)
+    (folder / "zsource.spice").write_text(zsource_text(zout / 2, frequency))
+    simulate(folder, "back_small")
+    input_share = single_point(folder / "back_ac.txt", "v(in2_p)", "v(in2_n)", frequency)
+    second_ac = single_point(folder / "back_ac.txt", "v(out_p)", "v(out_n)", frequency) / input_share
+    second_factor = model.noise_factor(noise_density(folder / "back_noise.txt", frequency), zout.real)
 
     # stage 1 sweep, stage 2 attached
     emf = [emf_per_side(level) for level in LEVELS_DBM]
-    simulate(folder, "front_tone", level_params(emf, segment), top=top)
+    simulate(folder, "front_tone", level_params(emf, segment))
     front = step_phasors(folder / "front_tone.txt", {"emf": ("v(src_p)", "v(src_n)"),
                                                      "in2": ("v(xdut.in2_p)", "v(xdut.in2_n)"),
-                                                     "out": ("v(out_p)", "v(out_n)")}, LEVELS_DBM, segment, window)
+                                                     "out": ("v(out_p)", "v(out_n)")},
+                         LEVELS_DBM, segment, window, frequency)
 
     # stage 2 sweep at the amplitudes that stage 1 delivers
     scale = abs(first_ac / input_share)
-    simulate(folder, "back_tone", level_params([scale * value for value in emf], segment), top=top)
+    simulate(folder, "back_tone", level_params([scale * value for value in emf], segment))
     back = step_phasors(folder / "back_tone.txt", {"in2": ("v(in2_p)", "v(in2_n)"),
-                                                   "out": ("v(out_p)", "v(out_n)")}, LEVELS_DBM, segment, window)
+                                                   "out": ("v(out_p)", "v(out_n)")}, LEVELS_DBM, segment, window,
+                        frequency)
 
     first, first_residual = stage_fit(front["emf"], front["in2"], first_factor)
     second, second_residual = stage_fit(back["in2"], back["out"], second_factor)
@@ -211,12 +222,11 @@ def _pairs(phasors):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aqunel.model_bench")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--top", type=Path, default=TOP, help="top-level netlist with aqunel, aqunel_front and aqunel_back")
     parser.add_argument("--segment", type=float, default=SEGMENT, help="length of each tone step in seconds")
     parser.add_argument("--window", type=float, default=WINDOW, help="window read at the end of each step")
     args = parser.parse_args(argv)
     try:
-        figures = run(args.folder, args.top.resolve(), args.segment, args.window)
+        figures = run(args.folder, args.segment, args.window)
     except (SimulationError, DataError, OSError) as error:
         print(f"aqunel.model_bench: {error}", file=sys.stderr)
         return 1

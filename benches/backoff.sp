@@ -2,6 +2,11 @@ Aqunel backoff: input match and noise figure for one Trans1 length
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
+.csparam band={band}
 
 .param len1=1600u q1=7
 
@@ -24,14 +29,22 @@ rsrc_dc src_n 0 1g noisy=0
 rload_p out_p 0 50 noisy=0
 rload_n out_n 0 50 noisy=0
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17 len1={len1} q1={q1}
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel len1={len1} q1={q1}
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 11 23.5G 24.5G
+* the match band, centre +-0.5 GHz, and the noise at the centre
+let fstart = (band-0.5)*1e9
+let fstop = (band+0.5)*1e9
+let f0 = band*1e9
+ac lin 11 $&fstart $&fstop
 wrdata match.txt v(in_p) v(in_n)
-noise v(out_p,out_n) vsrc lin 1 24G 24G
+noise v(out_p,out_n) vsrc lin 1 $&f0 $&f0
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

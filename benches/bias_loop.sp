@@ -2,6 +2,10 @@ Aqunel bias_loop: closed-loop response of the reference buffer, iref to vbias
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.5
@@ -18,7 +22,11 @@ rin_n in_n 0 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .control
 set wr_singlescale

@@ -1,7 +1,12 @@
-Aqunel lna_mismatch: four-port AC at 24 GHz and maximum gain, and the split of each stage's current, one mismatch sample
+Aqunel lna_mismatch: four-port AC at the band centre and maximum gain, and the split of each stage's current, one mismatch sample
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
+.csparam band={band}
 
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 0.5
@@ -24,11 +29,16 @@ rout_p out_p_drive out_p 50
 vout_n out_n_drive 0 dc 0 ac 0
 rout_n out_n_drive out_n 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
+let f0 = band*1e9
 
 * half currents from the DC drops across the equal load losses, as a percentage of their mean
 op
@@ -42,7 +52,7 @@ print split1_pct split2_pct
 
 foreach port in_p in_n out_p out_n
   alter v$port ac = 1
-  ac lin 1 24G 24G
+  ac lin 1 $&f0 $&f0
   set name = ac_agc0_{$port}.txt
   wrdata $name v(in_p) v(in_n) v(out_p) v(out_n)
   alter v$port ac = 0

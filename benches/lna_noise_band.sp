@@ -1,7 +1,12 @@
-Aqunel lna_noise_band: differential noise figure from 20 to 28 GHz, maximum gain
+Aqunel lna_noise_band: differential noise figure from 4 GHz under to 4 GHz over the band centre, maximum gain
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
+.csparam band={band}
 
 * Bench resistors are noiseless, so vn below is the amplifier's own noise
 vdd vdd_source 0 {vdd}
@@ -23,13 +28,20 @@ rsrc_dc src_n 0 1g noisy=0
 rload_p out_p 0 50 noisy=0
 rload_n out_n 0 50 noisy=0
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-* 250 MHz steps, so 23.5, 24 and 24.5 GHz are grid points
-noise v(out_p,out_n) vsrc lin 33 20G 28G
+* band-4 to band+4 GHz in 250 MHz steps, so the centre and the match band edges (centre +-0.5 GHz)
+* are grid points
+let fstart = (band-4)*1e9
+let fstop = (band+4)*1e9
+noise v(out_p,out_n) vsrc lin 33 $&fstart $&fstop
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

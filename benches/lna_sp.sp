@@ -2,6 +2,10 @@ Aqunel lna_sp: single-ended four-port AC at each AGC setting
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 * supply, reference and AGC pins
 * lvdd is the supply lead, raised to 1 nH in the crossings run
@@ -28,7 +32,11 @@ rout_p out_p_drive out_p 50
 vout_n out_n_drive 0 dc 0 ac 0
 rout_n out_n_drive out_n 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .control
 set wr_singlescale

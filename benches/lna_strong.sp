@@ -1,7 +1,11 @@
-Aqunel lna_strong: a 24 GHz tone stepped from -30 to 0 dBm, terminal voltages of the signal-path devices
+Aqunel lna_strong: a tone at the band centre stepped from -30 to 0 dBm, terminal voltages of the signal-path devices
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 * available power from 100 ohm differential, one level per segment
 .param start=-30 stop=0 step=2 seg=16n ramp=0.2n
@@ -29,14 +33,20 @@ rstep3 step3_drive step3_n 1k
 * from the operating point, as in lna_tone.
 blevel level 0 v = min({stop}, {start} + {step}*max(0, floor(time/{seg}) - 1 + min(1, (time - floor(time/{seg})*{seg})/{ramp})))
 benv envelope 0 v = sqrt(8*100*pow(10, (v(level)-30)/10))/2
-bsrc_p src_p 0 v = v(envelope) * sin(2*pi*24e9*time)
+* the frequency is written out in the B sources: a .param holding it would come back from its printed
+* value, one rounding off the 24e9 that the 24 GHz deck always had
+bsrc_p src_p 0 v = v(envelope) * sin(2*pi*band*1e9*time)
 rsrc_p src_p in_p 50
-bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*24e9*time)
+bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*band*1e9*time)
 rsrc_n src_n in_n 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 * the model cards' own limit check prints its first 20 excesses in run.log, a cross-check of the post
 .options method=gear warn=1 maxwarns=20

@@ -1,7 +1,11 @@
-Aqunel lna_tone: a 24 GHz tone at -40, -30 and -25 dBm through the whole LNA
+Aqunel lna_tone: a tone at the band centre at -40, -30 and -25 dBm through the whole LNA
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 * EMF per side for a power available from 100 ohm differential
 .param seg=16n ramp=0.2n
@@ -23,14 +27,20 @@ rstep3 step3_drive step3_n 1k
 * one level per 16 ns segment, so each is read after 15 ns of settled bias.
 * pwl() extrapolates its last slope, so the envelope ends on a flat point.
 benv envelope 0 v = pwl(time, 0, {emf40}, {seg}, {emf40}, {seg+ramp}, {emf30}, {2*seg}, {emf30}, {2*seg+ramp}, {emf25}, {3*seg}, {emf25})
-bsrc_p src_p 0 v = v(envelope) * sin(2*pi*24e9*time)
+* the frequency is written out in the B sources: a .param holding it would come back from its printed
+* value, one rounding off the 24e9 that the 24 GHz deck always had
+bsrc_p src_p 0 v = v(envelope) * sin(2*pi*band*1e9*time)
 rsrc_p src_p in_p 50
-bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*24e9*time)
+bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*band*1e9*time)
 rsrc_n src_n in_n 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .options method=gear
 .control

@@ -2,6 +2,10 @@ Aqunel power_up: vdd ramp with the reference late or absent, terminal voltages o
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 * ref=1: the reference arrives 1 us after vdd is up; ref=0: it never comes
 .param ramp=1u ref=1
@@ -21,7 +25,11 @@ rin_n in_n 0 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .options method=gear reltol=1e-4
 .control

@@ -1,7 +1,11 @@
-Aqunel two_tone: tones at 23.9 and 24.1 GHz in four steps, for the third-order products
+Aqunel two_tone: tones 0.1 GHz under and over the band centre in four steps, for the third-order products
 
 .include $ROOT/spice/passives.spice
 .include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level, whose corners set band = 17
+.param band=24
 
 * EMF per side of each tone for a power per tone available from 100 ohm differential.
 * Each step is 13 ns, read over its last 10 ns, which holds whole periods of every product.
@@ -25,14 +29,20 @@ rstep3 step3_drive step3_n 1k
 * pwl() extrapolates its last slope, so the envelope ends on a flat point
 benv envelope 0 v = pwl(time, 0, {amp40}, {seg}, {amp40}, {seg+ramp}, {amp35}, {2*seg}, {amp35},
 + {2*seg+ramp}, {amp30}, {3*seg}, {amp30}, {3*seg+ramp}, {amp25}, {4*seg}, {amp25})
-bsrc_p src_p 0 v = v(envelope) * (sin(2*pi*23.9e9*time) + sin(2*pi*24.1e9*time))
+* the frequency is written out in the B sources: a .param holding it would come back from its printed
+* value, one rounding off the 24e9 that the 24 GHz deck always had
+bsrc_p src_p 0 v = v(envelope) * (sin(2*pi*(band*1e9-0.1e9)*time) + sin(2*pi*(band*1e9+0.1e9)*time))
 rsrc_p src_p in_p 50
-bsrc_n src_n 0 v = -v(envelope) * (sin(2*pi*23.9e9*time) + sin(2*pi*24.1e9*time))
+bsrc_n src_n 0 v = -v(envelope) * (sin(2*pi*(band*1e9-0.1e9)*time) + sin(2*pi*(band*1e9+0.1e9)*time))
 rsrc_n src_n in_n 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .options method=gear
 .tran 0.5p {4*seg}

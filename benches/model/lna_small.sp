@@ -1,4 +1,12 @@
-Aqunel model: the whole LNA at maximum gain, small-signal gain and noise at 24 GHz
+Aqunel model: the whole LNA at maximum gain, small-signal gain and noise at the band centre
+
+.include $ROOT/spice/passives.spice
+.include $ROOT/spice/aqunel.spice
+.include $ROOT/spice/aqunel17.spice
+
+* band centre in GHz: 24, or 17 for the 17 GHz top level; aqunel.model_bench sets it from SIGNOFF_BAND
+.param band=24
+.csparam band={band}
 
 * supply, reference and AGC pins, every segment off
 vdd vdd_source 0 {vdd}
@@ -20,16 +28,21 @@ rsrc_dc src_n 0 1g noisy=0
 rload_p out_p 0 50 noisy=0
 rload_n out_n 0 50 noisy=0
 
+.if (band == 17)
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
+.else
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(out_p,out_n) vsrc lin 1 24G 24G
+let f0 = band*1e9
+noise v(out_p,out_n) vsrc lin 1 $&f0 $&f0
 setplot noise1
 wrdata lna_noise.txt inoise_spectrum onoise_spectrum
 setplot const
-ac lin 1 24G 24G
+ac lin 1 $&f0 $&f0
 wrdata lna_ac.txt v(out_p) v(out_n) v(xdut.in2_p) v(xdut.in2_n)
 .endc
 .end
