@@ -15,7 +15,23 @@ GDS := $(DRAWN:%=build/layout/%.gds)
 PYTHON_STAMP := build/python.stamp
 JOBS ?= 4
 MAIN_CORNERS := tt,slow_hot,slow_cold,fast_cold
+
+# BAND=17 takes typ, backoff and datasheet to the 17 GHz top level
+BAND ?= 24
+ifeq ($(BAND),24)
+BAND_CONFIG := signoff/aqunel.toml
+BAND_NAME := aqunel
+BAND_SUFFIX :=
 BACKOFF_LENGTHS := 600u,700u,800u,900u,1000u,1100u,1200u,1300u,1400u,1500u,1600u,1700u,1800u,1900u,2000u
+else ifeq ($(BAND),17)
+BAND_CONFIG := signoff/aqunel17.toml
+BAND_NAME := aqunel17
+BAND_SUFFIX := 17
+BACKOFF_LENGTHS := 1100u,1250u,1400u,1550u,1700u,1750u,1850u,2000u,2150u,2300u,2450u,2600u
+else
+$(error BAND is 24 or 17, not $(BAND))
+endif
+READ := SIGNOFF_BAND=$(BAND) $(PYTHON)
 
 .PHONY: all netlist gds layout typ backoff corners model mismatch strong datasheet check test signoff clean
 
@@ -65,17 +81,18 @@ $(PYTHON_STAMP): pyproject.toml
 # the drawn core extracted, as signoff/aqunel.toml reads it; a missed row (pending ones too) makes
 # signoff sim exit 1, so aqunel.typ decides, and fails on a simulation that did not run through
 typ: netlist gds $(PYTHON_STAMP)
-	-signoff sim signoff/aqunel.toml lna_sp lna_noise --corner tt -j $(JOBS) --out build/typ/signoff
-	$(PYTHON) -m aqunel.typ build/typ/signoff build/typ/aqunel_tt.s4p
+	-signoff sim $(BAND_CONFIG) lna_sp lna_noise --corner tt -j $(JOBS) --out build/typ/signoff$(BAND_SUFFIX)
+	$(READ) -m aqunel.typ build/typ/signoff$(BAND_SUFFIX) build/typ/$(BAND_NAME)_tt.s4p
 
-# writes doc/backoff.png, which is committed
+# writes doc/backoff.png (doc/backoff17.png), which is committed
 backoff: netlist gds $(PYTHON_STAMP)
-	signoff sim corners/sweeps.toml backoff --corner $(MAIN_CORNERS) --at len1=$(BACKOFF_LENGTHS) --at q1=7 \
-		-j $(JOBS) --out build/backoff/q7
-	signoff sim corners/sweeps.toml backoff --corner tt --at len1=$(BACKOFF_LENGTHS) --at q1=1e9 \
-		-j $(JOBS) --out build/backoff/lossless
-	$(PYTHON) -m aqunel.backoff sweep build/backoff --lengths $(BACKOFF_LENGTHS)
-	cp build/backoff/backoff.png doc/backoff.png
+	rm -rf build/backoff$(BAND_SUFFIX)
+	signoff sim corners/sweeps$(BAND_SUFFIX).toml backoff --corner $(MAIN_CORNERS) --at len1=$(BACKOFF_LENGTHS) \
+		--at q1=7 -j $(JOBS) --out build/backoff$(BAND_SUFFIX)/q7
+	signoff sim corners/sweeps$(BAND_SUFFIX).toml backoff --corner tt --at len1=$(BACKOFF_LENGTHS) --at q1=1e9 \
+		-j $(JOBS) --out build/backoff$(BAND_SUFFIX)/lossless
+	$(READ) -m aqunel.backoff sweep build/backoff$(BAND_SUFFIX) --lengths $(BACKOFF_LENGTHS)
+	cp build/backoff$(BAND_SUFFIX)/backoff.png doc/backoff$(BAND_SUFFIX).png
 
 # every row at the sign-off corners and the crossings, the supply lead and the power-up run, outside CI;
 # the verdict and build/corners/spec/table.md are the table
@@ -108,12 +125,21 @@ strong: netlist gds $(PYTHON_STAMP)
 
 # the datasheet's plots in doc/, which are committed; outside CI. A missed row makes signoff sim exit 1,
 # so aqunel.datasheet decides, and refuses a run whose ngspice log holds an error line
+# The 17 GHz section has no model or strong-input run of its own, and its plots go to doc/band17/.
+ifeq ($(BAND),24)
 datasheet: model strong $(PYTHON_STAMP)
 	rm -rf build/datasheet/sim
 	-signoff sim corners/datasheet.toml lna_sp lna_noise_band --corner $(MAIN_CORNERS) -j $(JOBS) \
 		--out build/datasheet/sim
-	$(PYTHON) -m aqunel.datasheet build/datasheet/sim --out doc/
-	$(PYTHON) -m aqunel.model_report build/model --png doc/model_im3.png
+	$(READ) -m aqunel.datasheet build/datasheet/sim --out doc/
+	$(READ) -m aqunel.model_report build/model --png doc/model_im3.png
+else
+datasheet: netlist gds $(PYTHON_STAMP)
+	rm -rf build/datasheet/sim17
+	-signoff sim corners/datasheet17.toml lna_sp lna_noise_band --corner $(MAIN_CORNERS) -j $(JOBS) \
+		--out build/datasheet/sim17
+	$(READ) -m aqunel.datasheet build/datasheet/sim17 --out doc/band17/
+endif
 
 test: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests

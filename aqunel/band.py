@@ -21,6 +21,8 @@ DEFAULT_GHZ = 24
 # the top level of each band, with the name of its whole-LNA subcircuit
 TOPS = {24: ("spice/aqunel.spice", "aqunel"), 17: ("spice/aqunel17.spice", "aqunel17")}
 BANDS_GHZ = tuple(TOPS)
+# the configuration that signs each band off
+CONFIGS = {24: "signoff/aqunel.toml", 17: "signoff/aqunel17.toml"}
 # the match band is the centre +-0.5 GHz
 MATCH_HALF_WIDTH = 0.5e9
 
@@ -65,3 +67,8 @@ def top_level(environ=None):
 def ghz(frequency):
     """A frequency in Hz as GHz for labels: 24, 23.5."""
     return f"{frequency / 1e9:g}"
+
+
+def configuration(environ=None):
+    """The sign-off configuration of the band, relative to the project root."""
+    return CONFIGS[band_ghz(environ)]

@@ -15,7 +15,8 @@ import re
 import sys
 from pathlib import Path
 
-from .config import MODELS, drawn_cells
+from .band import configuration, ghz, center
+from .config import drawn_cells
 from .report import build_report, run_folder, write_touchstone
 from .wrdata import DataError
 
@@ -34,7 +35,8 @@ def check_log(folder):
 
 def source_line(cells):
     drawn = ", ".join(cells) or "no cell"
-    return f"signoff sim {MODELS} at {CORNER}, {drawn} extracted from their layouts, other cells as schematics"
+    return (f"signoff sim {configuration()} at {CORNER}, {ghz(center())} GHz top level, {drawn} extracted from "
+            f"their layouts, other cells as schematics")
 
 
 def main(argv=None):

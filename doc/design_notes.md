@@ -207,3 +207,15 @@ The generator draws Rref2e 0.86 µm wide against the schematic's 0.857 µm, the 
 | power_mw | 18.398 | 18.379 | 17.234 | 17.217 |
 
 NF at slow_hot stays at 4.33 dB, and the lower bound on the bias loop phase margin is 51.2° at fast_cold (bias_loop), against 51.3° with the schematic.
+
+## The 17 GHz variant from the same cells
+
+The variant keeps the four drawn cells and retunes only the top level (spice/aqunel17.spice). Every inductor and line there has Q = 7 at 17 GHz, since passives.spice now takes the band centre. Scaled straight from the 24 GHz top level (emitter inductors as 1/f, loads and centre-tap feeds as 1/f², C1 and Trans1 by the wavelength), the first cut gave Sdd21 of 25.8 dB at tt with its peak at 17.6 GHz, a worst in-band S11 of -8.3 dB and NF of 3.06 dB (development run of lna_sp and lna_noise at 17 GHz, extracted cells). That is the extra gain that Lload1's higher parallel resistance and the stage-2 output L-match bring at the lower frequency.
+
+We tuned on development decks with the passives as parameters, at tt first and then at every corner:
+
+1. Lload1 at 490 pH put the peak near 17.2 GHz, and Lload2 at 540 pH gave the best Sdd22 at tt (-11.1 dB). A series inductor at the outputs, meant to restore the 24 GHz L-match, only made Sdd22 worse (-5 dB) and was dropped.
+2. A grid of C1 (8 to 12.5 µm square) and Trans1 (1350 to 2050 µm) at tt traded NF against S11 as at 24 GHz. C1 at 10.5 µm and Trans1 at 1750 µm give -13.0 dB and 3.09 dB.
+3. The gain trim across the stage-2 pins set the gain. At 3.9 kΩ the -25 dBm tone lost 2.2 dB at tt, at 1.3 kΩ still 1.32 dB. 650 Ω (2 µm by 5 µm of rppd) gives Sdd21 of 21.5 dB and a 0.64 dB drop, for about 0.05 dB of NF.
+
+At the four corners (tt / slow_hot / slow_cold / fast_cold), `signoff run signoff/aqunel17.toml` on the four extracted cells gives NF 3.09 / 4.02 / 2.74 / 2.20 dB, Sdd21 21.5 / 18.6 / 21.8 / 24.2 dB, a worst S11 of -13.0 / -12.5 / -12.9 / -10.8 dB, a common-mode rejection of 42.4 / 37.7 / 37.8 / 39.0 dB, least K 44 / 73 / 50 / 26, and a -30 dBm tone at most 0.21 dB down. Every row of that configuration is met, and the Friis model agrees with the transistors within 0.042 dB. The planted fault of the variant leaves Lload1 at its 24 GHz value (228 pH), which takes Sdd21 to about 8 dB at slow_hot and 11 dB at tt.
