@@ -23,14 +23,15 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .band import center, ghz, match_band
+from .band import band_ghz, center, ghz, match_band
 from .config import MODELS, ROOT, drawn_cells, limit, project_limit
 from .noise import SHOT_NOISE_NOTE, noise_figure_db, read_noise
 from .sparams import band_mask, db, load_settings, rollett, value_at
 from .typ import check_log
 from .wrdata import DataError
 
-CONFIG = "corners/datasheet.toml"
+# the configuration and make command of each band, for the captions
+CONFIGS = {24: ("corners/datasheet.toml", "make datasheet"), 17: ("corners/datasheet17.toml", "make datasheet BAND=17")}
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 SP_BENCH = "lna_sp"
 NOISE_BENCH = "lna_noise_band"
@@ -225,7 +226,8 @@ def caption(bench, corners):
     cells = f"extracted core ({', '.join(drawn)})"
     if schematic:
         cells += f" with {', '.join(schematic)} as schematic"
-    return (f"make datasheet: signoff sim {CONFIG} {bench}, {cells},\n"
+    config, command = CONFIGS[band_ghz()]
+    return (f"{command}: signoff sim {config} {bench}, {cells},\n"
             f"corners {', '.join(corner.name for corner in corners)}")
 
 

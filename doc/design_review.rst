@@ -379,8 +379,9 @@ where a development run is named.
    * - E3
      - The 17 GHz variant from the same cells has about 7 dB more gain and fails compression.
      - blocks the variant
-     - Not built yet.
-     - pending key variant_17ghz
+     - The scaled first cut gave 25.8 dB at tt. A 650 ohm trim across the stage-2 pins sets 21.5 dB,
+       and a -25 dBm tone loses 0.64 dB at tt.
+     - rows compression_tt and compression of signoff/aqunel17.toml
    * - E4
      - A tail's DC drop moves both stage currents.
      - blocks stage1_current
@@ -406,8 +407,10 @@ where a development run is named.
    * - E8
      - At 17 GHz the 24 GHz passive model has Q = 4.96.
      - blocks the variant
-     - Not built yet.
-     - pending key variant_17ghz
+     - passives.spice takes the band centre, so Q = 7 at 17 GHz, and the emitter inductors scale as
+       1/f (Le1 31.4 pH with its 3.9 pH lead). NF at slow_hot is 4.02 dB, and the stage currents
+       are those of the 24 GHz top level within 0.01 mA.
+     - row nf, stage1_current and stage2_current of signoff/aqunel17.toml
 
 Review of the tapped core and its mismatch
 ------------------------------------------

@@ -254,3 +254,12 @@ def test_model_deck_carries_the_band_last(signoff_files, monkeypatch, ghz):
     tail = text.rstrip().splitlines()[-3:]
     assert tail == [f".param band={ghz or 24}", ".param seg=6e-09", ".end"]
     assert text.index(".param band=24") < text.index(f".param band={ghz or 24}\n.param seg")
+
+
+def test_each_band_names_its_configuration(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_BAND", raising=False)
+    assert band.configuration() == "signoff/aqunel.toml"
+    monkeypatch.setenv("SIGNOFF_BAND", "17")
+    assert band.configuration() == "signoff/aqunel17.toml"
+    for path in band.CONFIGS.values():
+        assert (Path(__file__).resolve().parent.parent / path).is_file()

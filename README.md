@@ -87,6 +87,34 @@ The back-off sweep (`make backoff`, extracted core with the repairs, every lengt
 
 ![Back-off sweep](doc/backoff.png)
 
+## The 17 GHz variant
+
+spice/aqunel17.spice builds a 17 GHz Aqunel from the same four drawn cells. Only the top-level passives change. Every inductor and line has Q = 7 at 17 GHz, the emitter inductors scale as 1/f so that their DC resistance and the bias replicas stay as they are, and the loads and centre-tap feeds roughly double. At 17 GHz Lload1 has more parallel resistance, so a 650 Ω trim across the stage-2 pins (3.9 kΩ at 24 GHz) holds the gain near 21.5 dB and a -25 dBm tone within 1 dB. The design notes give the tuning runs.
+
+signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project rows with the same names and limits, at the same four corners and on the same extracted cells (S11 over 16.5 to 17.5 GHz). Its planted fault leaves Lload1 at the 24 GHz value, and the s21 row catches it. Every figure below comes from `signoff run signoff/aqunel17.toml` (run by `make check`) on the commit that adds that configuration, which ends SIGNOFF PASS.
+
+| Row at 17 GHz | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| NF (dB) | ≤ 5.0 | 3.09 | 4.02 | 2.74 | 2.20 |
+| Sdd21, maximum gain (dB) | ≥ 13 | 21.5 | 18.6 | 21.8 | 24.2 |
+| Worst Sdd11, 16.5 to 17.5 GHz, every AGC setting (dB) | ≤ -8 | -13.0 | -12.5 | -12.9 | -10.8 |
+| Sdd12 (dB) | ≤ -30 | -79.5 | -76.6 | -78.2 | -82.4 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 44.2 | 72.8 | 50.3 | 26.1 |
+| Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.976 | 0.970 | 0.977 | 0.979 |
+| AGC range (dB) | ≥ 10 | 16.6 | 13.8 | 15.2 | 19.7 |
+| Common-mode rejection, Sdd21 less Scc21 (dB) | ≥ 20 | 42.4 | 37.7 | 37.9 | 39.0 |
+| Tone gain, -40 dBm (dB) | ≥ 13 | 21.5 | 18.6 | 21.7 | 24.2 |
+| Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.15 | 0.10 | 0.16 | 0.21 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.64 | 0.41 | 0.78 | 1.03 |
+| Power (mW) | ≤ 20 at tt | 18.4 | | | |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.5 |
+| Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.08 |
+| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.09 | 4.04 | 4.14 |
+| Friis model against the transistors, Sdd21 (dB) | ≤ 0.5 | 0.01 | 0.02 | 0.02 | 0.04 |
+| Worst Sdd22, 16.5 to 17.5 GHz, maximum gain (dB) | (no row) | -11.1 | -8.8 | -9.1 | -8.3 |
+
+As at 24 GHz, the -25 dBm row holds at typical only and the other corners are printed without a limit. `make typ BAND=17` writes build/typ/aqunel17_tt.s4p, and the datasheet has a 17 GHz section.
+
 ## Layout
 
 Each drawn cell is one Magic Tcl script in layout/. The RF cells have their two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml, signoff/bias.toml) that runs the kit's DRC deck, LVS and one row on the block alone.
@@ -125,7 +153,7 @@ make typ
 make check
 ```
 
-Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted cells. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the four layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the four cells and redraws their pictures in doc/, with the floor plan of the core. `make mismatch` runs lna_mismatch over 100 fixed-seed samples at tt, extracted and on the schematic, and lna_mismatch and lna_noise over the first 30 of the same seeds at slow_hot (corners/mismatch.toml), and writes the table to build/mismatch/table.md. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these is part of CI. `make typ` goes on when a row is missed, since pending rows are missed too, and fails only when a simulation does not run through. Every make target sets PDK=ihp-sg13g2 itself.
+Both targets first install the Python package with its test and plot extras (`python3 -m pip install -e '.[test,plot]'`), and install it again whenever pyproject.toml changes. `make typ` netlists and draws the cells, then runs lna_sp and lna_noise at typical through `signoff sim signoff/aqunel.toml` on the extracted cells. It prints the mixed-mode S-parameters, K, |Δ| and NF at 24 GHz, and the worst Sdd22 over 23.5 to 24.5 GHz both at maximum gain and over every AGC setting. It writes build/typ/aqunel_tt.s4p, whose header names ports 1 to 4 as in_p, in_n, out_p and out_n (single-ended, 50 Ω, maximum gain). `make check` is the test command: the Python tests, then the four layouts and `signoff run` on every configuration in signoff/. `make layout` draws and extracts the four cells and redraws their pictures in doc/, with the floor plan of the core. `make mismatch` runs lna_mismatch over 100 fixed-seed samples at tt, extracted and on the schematic, and lna_mismatch and lna_noise over the first 30 of the same seeds at slow_hot (corners/mismatch.toml), and writes the table to build/mismatch/table.md. `make corners` is `signoff run corners/crossings.toml`, and writes its table to build/corners/spec/table.md. It is not part of CI. `make backoff` runs the backoff bench of corners/sweeps.toml on the extracted core, every Trans1 length from 600 to 2000 µm at all four corners with Q = 7 and once more at typical with a lossless Trans1. It then writes build/backoff/backoff.csv and redraws doc/backoff.png. `make model` runs the model bench and a two-tone bench (tones at 23.9 and 24.1 GHz, corners/model.toml) at every corner and writes build/model/summary.md and build/model/im3.png. `make strong` runs the strong-input bench of corners/strong.toml at fast_cold and slow_cold, which takes about 15 minutes. `make datasheet` runs both, then lna_sp and a 20 to 28 GHz noise bench at every corner, and redraws the plots of doc/datasheet.md. None of these is part of CI. `make typ BAND=17`, `make backoff BAND=17` and `make datasheet BAND=17` do the same for the 17 GHz top level, with signoff/aqunel17.toml, and write build/typ/aqunel17_tt.s4p, doc/backoff17.png and the plots of doc/band17/. `make typ` goes on when a row is missed, since pending rows are missed too, and fails only when a simulation does not run through. Every make target sets PDK=ihp-sg13g2 itself.
 
 scikit-rf, numpy, pytest and matplotlib are taken from PyPI under their own names.
 

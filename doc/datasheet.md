@@ -149,9 +149,58 @@ The mixed-mode pairs are (1, 2) for the input and (3, 4) for the output.
 
 ![Back-off sweep](backoff.png)
 
+## 17 GHz variant
+
+The same four cells under the top level of spice/aqunel17.spice make a 17 GHz LNA. Its pins, supply, bias and AGC control are those above. Only the lumped passives differ: every inductor and line has Q = 7 at 17 GHz, the loads and centre-tap feeds roughly double, Trans1 is 1750 µm, C1 is 10.5 µm square, and the gain trim across the stage-2 pins is about 650 Ω. Min, typ and max are taken over the same four corners. Each figure comes from `signoff run signoff/aqunel17.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 17 GHz and maximum gain, unless the source column says otherwise. The strong-input rating and the two-tone intercept were not run at 17 GHz.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Noise figure at 17 GHz | 2.20 | 3.09 | 4.02 | dB | ≤ 5.0 | extracted |
+| Noise figure, worst over 16.5 to 17.5 GHz | 2.22 | 3.11 | 4.03 | dB | | extracted, `make datasheet BAND=17` |
+| Sdd21 at 17 GHz, maximum gain | 18.6 | 21.5 | 24.2 | dB | ≥ 13 | extracted |
+| Sdd21, agc1 / agc2 / agc3 at tt | | 15.1 / 10.5 / 4.9 | | dB | | extracted |
+| AGC range, agc0 to agc3 | 13.8 | 16.6 | 19.7 | dB | ≥ 10 | extracted |
+| Worst Sdd11, 16.5 to 17.5 GHz, every AGC setting | -13.0 | -13.0 | -10.8 | dB | ≤ -8 | extracted |
+| Worst Scc11, 16.5 to 17.5 GHz, every AGC setting | -15.4 | -13.5 | -11.2 | dB | | extracted, `make datasheet BAND=17` |
+| Worst Sdd22, 16.5 to 17.5 GHz, maximum gain | -11.1 | -11.1 | -8.3 | dB | | extracted |
+| Sdd12 at 17 GHz | -82.4 | -79.5 | -76.6 | dB | ≤ -30 | extracted |
+| Common-mode rejection, Sdd21 less Scc21 at 17 GHz | 37.7 | 42.4 | 42.4 | dB | ≥ 20 | extracted |
+| Least K, 1 to 60 GHz, dd and cc, every setting | 26.1 | 44.2 | 72.8 | | > 1 | extracted |
+| Greatest \|Δ\|, 1 to 60 GHz, dd and cc, every setting | 0.970 | 0.976 | 0.979 | | < 1 | extracted |
+| Tone gain, -40 dBm at 17 GHz (transient) | 18.6 | 21.5 | 24.2 | dB | ≥ 13 | extracted |
+| Gain drop of a -30 dBm tone | 0.10 | 0.15 | 0.21 | dB | ≤ 1 | extracted |
+| Gain drop of a -25 dBm tone | 0.41 | 0.64 | 1.03 | dB | ≤ 1 at tt | extracted |
+| Friis model Sdd21 against the transistors | 0.01 | 0.01 | 0.04 | dB | ≤ 0.5 | model and extracted |
+| Supply power | 17.2 | 18.4 | 19.5 | mW | ≤ 20 at tt | extracted |
+| Stage-1 current, both halves | 4.96 | 5.02 | 5.08 | mA | 4.5 to 5.5 | extracted |
+| Stage-2 current, both halves | 4.04 | 4.11 | 4.14 | mA | 3.78 to 4.62 | extracted |
+| Overshoot of the vdd current after a 10% iref step | 0.0 | 0.0 | 4.5 | % | ≤ 10 | extracted |
+
+The common-mode gain peaks at 14.8 to 23.2 dB near 8 GHz and at 12.8 to 19.6 dB near 23 GHz, where K of the common mode stays at 26 or more. `make typ BAND=17` writes build/typ/aqunel17_tt.s4p, with the ports of the 24 GHz file.
+
+Sdd21, Scc21, the rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain:
+
+![Mixed-mode S-parameters at 17 GHz](band17/sparams.png)
+
+NF from 13 to 21 GHz:
+
+![Noise figure at 17 GHz](band17/nf_band.png)
+
+Sdd21 at every AGC setting:
+
+![AGC steps at 17 GHz](band17/agc_steps.png)
+
+K and |Δ| from 1 to 60 GHz:
+
+![Stability at 17 GHz](band17/stability.png)
+
+`make backoff BAND=17` sweeps Trans1 from 1100 to 2600 µm at every corner. With a lossless Trans1 the least NF at tt lies at 2000 µm, the NFmin-matched length. The chosen 1750 µm gives 3.09 dB against 3.21 dB there with Trans1 at Q = 7, and a worst S11 over the corners of -10.8 dB (fast_cold) where 2000 µm would give -6.7 dB (slow_hot).
+
+![Back-off sweep at 17 GHz](backoff17.png)
+
 ## What is not modelled
 
-- Inductor and line Q is fixed at 7 at every corner and at every frequency, with its series loss set at 24 GHz.
+- Inductor and line Q is fixed at 7 at every corner and at every frequency, with its series loss set at the band centre (24 or 17 GHz).
 - The npn13G2 noise sources are uncorrelated (base and collector shot noise).
 - Extraction gives capacitance only, and no resistance or inductance of the drawn wiring. The stage-1 emitter leads (3.9 pH) and the stage-2 collector port strips (6.5 pH) are modelled at the top level by estimate, and the 0.8 pH Q3 emitter lead comes off the lumped Le2.
 - signoff's extraction merges parallel devices, so each half's five drawn Q1 instances are one device in the extracted netlist and draw one mismatch between them. The rejection under mismatch of the extracted core is therefore the figure of one device per half; the schematic, with the five draws, gives more (`make mismatch`).

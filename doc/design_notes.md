@@ -219,3 +219,5 @@ We tuned on development decks with the passives as parameters, at tt first and t
 3. The gain trim across the stage-2 pins set the gain. At 3.9 kΩ the -25 dBm tone lost 2.2 dB at tt, at 1.3 kΩ still 1.32 dB. 650 Ω (2 µm by 5 µm of rppd) gives Sdd21 of 21.5 dB and a 0.64 dB drop, for about 0.05 dB of NF.
 
 At the four corners (tt / slow_hot / slow_cold / fast_cold), `signoff run signoff/aqunel17.toml` on the four extracted cells gives NF 3.09 / 4.02 / 2.74 / 2.20 dB, Sdd21 21.5 / 18.6 / 21.8 / 24.2 dB, a worst S11 of -13.0 / -12.5 / -12.9 / -10.8 dB, a common-mode rejection of 42.4 / 37.7 / 37.8 / 39.0 dB, least K 44 / 73 / 50 / 26, and a -30 dBm tone at most 0.21 dB down. Every row of that configuration is met, and the Friis model agrees with the transistors within 0.042 dB. The planted fault of the variant leaves Lload1 at its 24 GHz value (228 pH), which takes Sdd21 to about 8 dB at slow_hot and 11 dB at tt.
+
+`make backoff BAND=17` confirms the back-off at 17 GHz. The lossless Trans1 gives its least NF at tt at 2000 µm, the NFmin-matched length, and at Q = 7 that length gives 3.21 dB against 3.09 dB at the chosen 1750 µm, whose worst S11 over the corners is -10.8 dB where 2000 µm would give -6.7 dB.
