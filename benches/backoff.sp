@@ -29,10 +29,12 @@ rsrc_dc src_n 0 1g noisy=0
 rload_p out_p 0 50 noisy=0
 rload_n out_n 0 50 noisy=0
 
-.if (band == 17)
-xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17 len1={len1} q1={q1}
-.else
+* the 24 GHz instance stands first: ngspice expands both branches of a .if, and the kit's mismatch
+* draws follow that order, so the 24 GHz samples keep the draws they had before the band was a parameter
+.if (band != 17)
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel len1={len1} q1={q1}
+.else
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17 len1={len1} q1={q1}
 .endif
 
 .control

@@ -23,10 +23,12 @@ rin_n in_n 0 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
-.if (band == 17)
-xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
-.else
+* the 24 GHz instance stands first: ngspice expands both branches of a .if, and the kit's mismatch
+* draws follow that order, so the 24 GHz samples keep the draws they had before the band was a parameter
+.if (band != 17)
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.else
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
 .endif
 
 * The step is 0.9 mA in about 9 mA, so the default tolerance would hide a 10% band.

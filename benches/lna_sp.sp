@@ -32,10 +32,12 @@ rout_p out_p_drive out_p 50
 vout_n out_n_drive 0 dc 0 ac 0
 rout_n out_n_drive out_n 50
 
-.if (band == 17)
-xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
-.else
+* the 24 GHz instance stands first: ngspice expands both branches of a .if, and the kit's mismatch
+* draws follow that order, so the 24 GHz samples keep the draws they had before the band was a parameter
+.if (band != 17)
 xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel
+.else
+xdut in_p in_n out_p out_n iref step1_n step2_n step3_n vdd 0 aqunel17
 .endif
 
 .control

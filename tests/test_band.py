@@ -210,16 +210,16 @@ def test_deck_takes_the_band(path):
     instances = [index for index, line in enumerate(lines)
                  if re.match(r"^x\S+ .* aqunel(17)?(_front|_back)?\b", line, re.I)]
     assert instances and default < min(instances)
-    # every instance of a top level stands in a .if on the band, 17 GHz first and 24 GHz after .else
+    # every instance of a top level stands in a .if on the band, 24 GHz first so that its mismatch draws
+    # come first, and 17 GHz after .else
     for index in instances:
         line = lines[index]
         if re.search(r" aqunel17(_front|_back)?\b", line):
-            assert lines[index - 1] == ".if (band == 17)"
-            twin = lines[index + 2]
-            assert lines[index + 1] == ".else" and lines[index + 3] == ".endif"
-            assert twin == re.sub(r" aqunel17(_front|_back)?\b", lambda found: f" aqunel{found[1] or ''}", line)
+            assert lines[index - 1] == ".else" and lines[index + 1] == ".endif"
         else:
-            assert lines[index - 1] == ".else"
+            assert lines[index - 1] == ".if (band != 17)" and lines[index + 1] == ".else"
+            twin = lines[index + 2]
+            assert twin == re.sub(r" aqunel(_front|_back)?\b", lambda found: f" aqunel17{found[1] or ''}", line)
     # tones follow the band inside the B-source expression
     for tone in re.findall(r"sin\(2\*pi\*(.*?)\*time\)", text):
         assert "band*1e9" in tone, f"{path.name}: a tone at {tone}"

@@ -22,10 +22,13 @@ rstep3 step3_drive step3_n 1k
 
 rterm_p in_p 0 50
 rterm_n in_n 0 50
-.if (band == 17)
-xfront in_p in_n open_p open_n vbias vcas vdd 0 aqunel17_front
-.else
+* the 24 GHz instance stands first: ngspice expands both branches of a .if, and the kit's mismatch
+* draws follow that order. This deck has two such pairs, so under mismatch sampling xback would draw
+* after the unused xfront; the model bench runs without samples, where the order changes nothing.
+.if (band != 17)
 xfront in_p in_n open_p open_n vbias vcas vdd 0 aqunel_front
+.else
+xfront in_p in_n open_p open_n vbias vcas vdd 0 aqunel17_front
 .endif
 
 .include zsource.spice
@@ -40,10 +43,10 @@ xzn src_n in2_n zsource
 rload_p out_p 0 50
 rload_n out_n 0 50
 
-.if (band == 17)
-xback in2_p in2_n out_p out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel17_back
-.else
+.if (band != 17)
 xback in2_p in2_n out_p out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel_back
+.else
+xback in2_p in2_n out_p out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel17_back
 .endif
 xbias iref vbias vcas vdd 0 vbias2 bias
 

@@ -21,10 +21,13 @@ rsrc_dc src_n 0 1g noisy=0
 * test current into the open output, for the output impedance
 itest in2_n in2_p dc 0 ac 0
 
-.if (band == 17)
-xfront in_p in_n in2_p in2_n vbias vcas vdd 0 aqunel17_front
-.else
+* the 24 GHz instance stands first: ngspice expands both branches of a .if, and the kit's mismatch
+* draws follow that order. This deck has two such pairs, so under mismatch sampling xback would draw
+* after the unused xfront; the model bench runs without samples, where the order changes nothing.
+.if (band != 17)
 xfront in_p in_n in2_p in2_n vbias vcas vdd 0 aqunel_front
+.else
+xfront in_p in_n in2_p in2_n vbias vcas vdd 0 aqunel17_front
 .endif
 
 * stage 2 and the AGC stay for their share of the bias lines, terminated on their own pins and
@@ -40,10 +43,10 @@ rbterm_p back_in_p 0 50 noisy=0
 rbterm_n back_in_n 0 50 noisy=0
 rbload_p back_out_p 0 50 noisy=0
 rbload_n back_out_n 0 50 noisy=0
-.if (band == 17)
-xback back_in_p back_in_n back_out_p back_out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel17_back
-.else
+.if (band != 17)
 xback back_in_p back_in_n back_out_p back_out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel_back
+.else
+xback back_in_p back_in_n back_out_p back_out_n vbias2 vcas step1_n step2_n step3_n vdd 0 aqunel17_back
 .endif
 xbias iref vbias vcas vdd 0 vbias2 bias
 

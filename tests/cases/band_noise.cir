@@ -14,10 +14,10 @@ rsrc_dc src_n 0 1g noisy=0
 rload_p out_p 0 50 noisy=0
 rload_n out_n 0 50 noisy=0
 
-.if (band == 17)
-xdut in_p in_n out_p out_n resonant17
-.else
+.if (band != 17)
 xdut in_p in_n out_p out_n resonant24
+.else
+xdut in_p in_n out_p out_n resonant17
 .endif
 
 * 16.85 C is T0 = 290 K, so a passive pad's NF equals its loss

@@ -13,10 +13,10 @@ rsrc_n src_n in_n 50
 rload_p out_p 0 50
 rload_n out_n 0 50
 
-.if (band == 17)
-xdut in_p in_n out_p out_n resonant17
-.else
+.if (band != 17)
 xdut in_p in_n out_p out_n resonant24
+.else
+xdut in_p in_n out_p out_n resonant17
 .endif
 
 vdd vdd 0 dc 1.2
