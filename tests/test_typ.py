@@ -1,4 +1,6 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -154,3 +156,23 @@ def test_typ_fails_without_a_log(capsys, tmp_path, typ_runs):
     target = tmp_path / "aqunel_tt.s4p"
     assert typ.main([str(typ_runs), str(target)]) == 1
     assert "no ngspice log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("band, config, touchstone", [
+    ("24", "signoff/aqunel.toml", "build/typ/aqunel_tt.s4p"),
+    ("17", "signoff/aqunel17.toml", "build/typ/aqunel17_tt.s4p"),
+])
+def test_make_typ_follows_the_band(band, config, touchstone):
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run(["make", "-n", "typ", f"BAND={band}"], cwd=root, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert f"signoff sim {config} lna_sp lna_noise" in done.stdout
+    assert f"SIGNOFF_BAND={band} " in done.stdout and touchstone in done.stdout
+
+
+def test_make_refuses_an_unknown_band():
+    root = Path(__file__).resolve().parent.parent
+    done = subprocess.run(["make", "-n", "typ", "BAND=9"], cwd=root, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "BAND is 24 or 17" in done.stderr
