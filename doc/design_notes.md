@@ -221,3 +221,7 @@ We tuned on development decks with the passives as parameters, at tt first and t
 At the four corners (tt / slow_hot / slow_cold / fast_cold), `signoff run signoff/aqunel17.toml` on the four extracted cells gives NF 3.09 / 4.02 / 2.74 / 2.20 dB, Sdd21 21.5 / 18.6 / 21.8 / 24.2 dB, a worst S11 of -13.0 / -12.5 / -12.9 / -10.8 dB, a common-mode rejection of 42.4 / 37.7 / 37.8 / 39.0 dB, least K 44 / 73 / 50 / 26, and a -30 dBm tone at most 0.21 dB down. Every row of that configuration is met, and the Friis model agrees with the transistors within 0.042 dB. The planted fault of the variant leaves Lload1 at its 24 GHz value (228 pH), which takes Sdd21 to about 8 dB at slow_hot and 11 dB at tt.
 
 `make backoff BAND=17` confirms the back-off at 17 GHz. The lossless Trans1 gives its least NF at tt at 2000 µm, the NFmin-matched length, and at Q = 7 that length gives 3.21 dB against 3.09 dB at the chosen 1750 µm, whose worst S11 over the corners is -10.8 dB where 2000 µm would give -6.7 dB.
+
+## The unused top level drew mismatch in the benches
+
+Every bench picks its top level with `.if (band ...)`. ngspice expands the instance lines of both branches before it drops the one that does not hold, and the kit's mismatch parameters draw in that order. With the 17 GHz line first, its unused copy of the LNA drew ahead of the 24 GHz one, and every fixed-seed sample of lna_mismatch moved (25.5 dB worst of CI's ten samples at tt against 22.0 dB, development run). The 24 GHz line now stands first in every deck, and the 24 GHz samples come out bit for bit as before the band became a parameter. The 17 GHz configuration has no mismatch row, and its samples would follow other draws than the 24 GHz ones.
