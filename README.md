@@ -81,7 +81,7 @@ The Friis model (aqunel/model.py) cascades the two stages at each corner from bl
 
 The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the run is 0.12 V. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. The same rows at tt and slow_hot, also at 1.89 V and now part of the configuration, put the reference transistor at 1.64 V and 1.83 V of Vce as a 10 ns reference edge arrives (`signoff sim corners/crossings.toml power_up`), which stays open in signoff/pending. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
 The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
 

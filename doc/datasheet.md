@@ -35,7 +35,7 @@ These are the levels up to which every device stays within the kit's safe operat
 
 | Parameter | Rating | Set by |
 |---|---|---|
-| Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V keeps every HBT under its 1.6 V Vce limit. |
+| Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V keeps every HBT under its 1.6 V Vce limit at the cold corners, but not at the warm ones: a reference that steps in within 10 ns takes the reference transistor to 1.64 V at 27 °C and 1.83 V at 85 °C (open, listed in signoff/pending). |
 | RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the run is 0.117 V (fast_cold, at -16 dBm) and 0.120 V (slow_cold, at -8 dBm). |
 | Temperature | -40 to 85 °C | the specification's range, which is the range simulated |
 

@@ -225,3 +225,9 @@ At the four corners (tt / slow_hot / slow_cold / fast_cold), `signoff run signof
 ## The unused top level drew mismatch in the benches
 
 Every bench picks its top level with `.if (band ...)`. ngspice expands the instance lines of both branches before it drops the one that does not hold, and the kit's mismatch parameters draw in that order. With the 17 GHz line first, its unused copy of the LNA drew ahead of the 24 GHz one, and every fixed-seed sample of lna_mismatch moved (25.5 dB worst of CI's ten samples at tt against 22.0 dB, development run). The 24 GHz line now stands first in every deck, and the 24 GHz samples come out bit for bit as before the band became a parameter. The 17 GHz configuration has no mismatch row, and its samples would follow other draws than the 24 GHz ones.
+
+## The reference transistor passes vce_max when the reference arrives warm
+
+The power-up rows were first judged at the cold corners only, on the reasoning that cold puts the most Vbe across the mirror. At 1.89 V and the warm corners the worst case is another one. Until the 250 µA reference arrives, the loop holds Qref nearly off. The reference then steps in with a 10 ns edge, and the iref pin, held only by Mbuf's gate and Qref's collector (the Miller capacitor sits behind 240 kΩ), rises before the slow loop can raise vbias. Qref reaches 1.83 V of Vce at slow_hot and 1.64 V at tt against the 1.6 V vce_max, while the cold corners stay at 1.58 V (`signoff sim corners/crossings.toml power_up`, extracted, the same at 17 GHz). The power-up rows of corners/crossings.toml now include tt and slow_hot at 1.89 V, and the row stays open in signoff/pending.
+
+Two fixes were weighed and not yet built. Two stacked npn13G2 diodes from iref to vss clamp well at 85 °C but pass only about a microampere at 1.5 V at 27 °C. An sg13_hv NMOS cascode on vcas over Qref, like the ones over the other mirror transistors, would hold its collector a threshold under vcas, but it adds a pole inside the reference loop, whose margin and drawing would have to be done again.
