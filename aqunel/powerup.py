@@ -58,6 +58,7 @@ def devices():
         Device("bias.Mdiode", "mos", (bias + "pgate", bias + "pgate", "vdd", "vdd")),
         Device("bias.Mout", "mos", ("xdut.vbias", bias + "pgate", "vdd", "vdd")),
         Device("bias.Mbuf", "mos", (bias + "pgate", "iref", bias + "nsrc", GROUND)),
+        Device("bias.Mclamp", "mos", (GROUND, "xdut.vbias", "iref", "iref")),
         Device("bias.Mpa", "mos", (bias + "ncopy", bias + "ncopy", "vdd", "vdd")),
         Device("bias.Mpb", "mos", (bias + "iref2", bias + "ncopy", "vdd", "vdd")),
         Device("bias.Mdiode2", "mos", (bias + "pgate2", bias + "pgate2", "vdd", "vdd")),

@@ -82,6 +82,16 @@ C {lab_pin.sym} 1900 -280 0 0 {name=l200 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1860 -250 0 0 {name=l201 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1900 -220 0 0 {name=l202 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1900 -250 0 0 {name=l203 sig_type=std_logic lab=vcas}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -250 0 0 {name=Mclamp l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 -280 0 1 {name=l206 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2580 -250 0 0 {name=l207 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 2620 -220 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -250 0 1 {name=l209 sig_type=std_logic lab=iref}
+T {Mclamp 16u/0.5u, well on iref: off in operation, where iref
+sits near vbias; while the reference is absent vbias is low,
+so a reference that steps in finds iref clamped about one
+Vsg over vbias, and Qref stays under its 1.6 V vce_max} 2500 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1880 0 0 0 {name=Qcas model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1900 -30 0 1 {name=l33 sig_type=std_logic lab=ncol}
 C {lab_pin.sym} 1860 0 0 0 {name=l34 sig_type=std_logic lab=bcas}

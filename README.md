@@ -47,7 +47,7 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that adds the Qcas pull-down to the bias cell, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
+Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that adds the iref clamp to the bias cell, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make ch
 | Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.21 | 0.11 | 0.20 | 0.32 |
 | Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.89 | 0.44 | 0.98 | 1.53 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.5 |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.4 |
 | Bias loop phase margin, lower bound, both lines (deg) | ≥ 45 | 60 | 60 | 60 | 51.2 |
 | iref headroom (V) | ≥ 0.3 | 0.96 | 0.69 | 0.77 | 1.12 |
 | Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.08 |
@@ -81,7 +81,7 @@ The Friis model (aqunel/model.py) cascades the two stages at each corner from bl
 
 The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the run is 0.12 V. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. The same rows at tt and slow_hot, also at 1.89 V and now part of the configuration, put the reference transistor at 1.64 V and 1.83 V of Vce as a 10 ns reference edge arrives (`signoff sim corners/crossings.toml power_up`), which stays open in signoff/pending. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. At tt and slow_hot, also at 1.89 V and now part of the configuration, a 10 ns reference edge first took the reference transistor to 1.64 V and 1.83 V of Vce. A PMOS clamp from iref to vss, gated by vbias and off in operation, now holds every HBT at 1.56 V or less at all four corners (`signoff sim corners/crossings.toml power_up`, extracted). Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
 The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
 
@@ -91,7 +91,7 @@ The back-off sweep (`make backoff`, extracted core with the repairs, every lengt
 
 spice/aqunel17.spice builds a 17 GHz Aqunel from the same four drawn cells. Only the top-level passives change. Every inductor and line has Q = 7 at 17 GHz, the emitter inductors scale as 1/f so that their DC resistance and the bias replicas stay as they are, and the loads and centre-tap feeds roughly double. At 17 GHz Lload1 has more parallel resistance, so a 650 Ω trim across the stage-2 pins (3.9 kΩ at 24 GHz) holds the gain near 21.5 dB and a -25 dBm tone within 1 dB. The design notes give the tuning runs.
 
-signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project rows with the same names and limits, at the same four corners and on the same extracted cells (S11 over 16.5 to 17.5 GHz). Its planted fault leaves Lload1 at the 24 GHz value, and the s21 row catches it. Every figure below comes from `signoff run signoff/aqunel17.toml` (run by `make check`) on the commit that adds that configuration, which ends SIGNOFF PASS.
+signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project rows with the same names and limits, at the same four corners and on the same extracted cells (S11 over 16.5 to 17.5 GHz). Its planted fault leaves Lload1 at the 24 GHz value, and the s21 row catches it. Every figure below comes from `signoff run signoff/aqunel17.toml` (run by `make check`) on the commit that adds the iref clamp to the bias cell, which ends SIGNOFF PASS.
 
 | Row at 17 GHz | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project
 | Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.15 | 0.10 | 0.16 | 0.21 |
 | Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.64 | 0.41 | 0.78 | 1.03 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.5 |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.4 |
 | Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.08 |
 | Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.09 | 4.04 | 4.14 |
 | Friis model against the transistors, Sdd21 (dB) | ≤ 0.5 | 0.01 | 0.02 | 0.02 | 0.04 |
