@@ -435,7 +435,7 @@ cells drawn, except where the design notes name a schematic or development run.
      - Q1 was found to be the device (18.0 dB with it mismatched alone). Each Q1 is now five Nx=2
        instances, which rests on the kit's per-instance mismatch model. signoff's extraction merges
        them into one device per half, so only the schematic shows the split: 23.5 dB worst over 100
-       samples, none under 20 dB. Extracted, 22.0 dB worst in CI's ten samples and 18.4 dB worst
+       samples, none under 20 dB. Extracted, 22.0 dB worst in CI's ten samples and 18.3 dB worst
        over 100 with 2 under 20 dB.
      - row cmrr_mismatch, ``make mismatch``, pending key mismatch_extraction_merge
    * - F2

@@ -75,7 +75,7 @@ Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make ch
 
 The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.27 dB. The IIP3 stretch row is missed at every corner after three more recorded attempts and stays listed in signoff/pending. The worst Sdd22 at maximum gain misses the project's -10 dB row at every corner and is listed in signoff/pending, with the three attempts in the design notes. Every bench finds its operating point at every corner with one simulator option, a 100 GΩ shunt from every node to ground, which the design notes explain (the operating point).
 
-The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is drawn as five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. signoff's extraction merges those instances back into one device per half, so the extracted netlist draws one mismatch for all five and cannot show the split. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst, extracted). Over 100 samples at tt, `make mismatch` gives 18.4 dB at worst, 23.8 dB at the tenth percentile and 31.0 dB median on the extracted core, with 2 samples under 20 dB, and 23.5, 28.7 and 35.9 dB with none under 20 dB on the schematic, where each instance keeps its own draw. The extracted figure stays listed in signoff/pending as a tool item. Over the first 30 seeds at slow_hot (extracted), Sdd21 spans 16.0 to 17.6 dB and NF 4.26 to 4.49 dB, and every sample finds its operating point. What is still open is listed in signoff/pending, which CI prints.
+The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is drawn as five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. signoff's extraction merges those instances back into one device per half, so the extracted netlist draws one mismatch for all five and cannot show the split. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst, extracted). Over 100 samples at tt, `make mismatch` gives 18.3 dB at worst, 23.8 dB at the tenth percentile and 31.1 dB median on the extracted core, with 2 samples under 20 dB, and 23.5, 28.7 and 35.9 dB with none under 20 dB on the schematic, where each instance keeps its own draw. The extracted figure stays listed in signoff/pending as a tool item. Over the first 30 seeds at slow_hot (extracted), Sdd21 spans 16.2 to 17.4 dB and NF 4.28 to 4.49 dB, and every sample finds its operating point. What is still open is listed in signoff/pending, which CI prints.
 
 The Friis model (aqunel/model.py) cascades the two stages at each corner from block sweeps that the model bench makes on the extracted core. It cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side. Each stage's voltage gain and cubic coefficient come from five tone steps between -50 and -25 dBm, fitted on the same voltages, and each stage's noise from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance into the AGC and 100 Ω. The cascade gives Sdd21 = 2 A1 A2, F = F1 + (F2 - 1) / G1 and the input intercept. Its NF matches the .noise of the whole LNA within 0.01 dB at every corner. `make model` writes the per-stage figures and the comparison to build/model/summary.md.
 

@@ -41,7 +41,7 @@ These are the levels up to which every device stays within the kit's safe operat
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
 
-The RF input rating comes from `make strong` on the core as this file describes it, with all four cells extracted and the split Q1.
+The RF input rating comes from `make strong` on the four extracted cells with the split Q1, run before the iref clamp went into the bias cell. The clamp is off in operation, and no sign-off figure moved with it.
 
 ## Operating conditions
 
@@ -57,7 +57,7 @@ The RF input rating comes from `make strong` on the core as this file describes 
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 24 GHz and maximum gain.
+Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 24 GHz and maximum gain. The plots and the `make model` and `make datasheet` figures were made just before the iref clamp went into the bias cell, which moved no sign-off figure at the printed precision.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 | Overshoot of the vdd current after a 10% iref step | 0.0 | 0.0 | 4.4 | % | ≤ 10 | extracted |
 | Untrimmed gain imbalance, sigma of ten samples at tt | | 0.015 | | dB | none | extracted |
 | Sdd21 less Sdc21 at 24 GHz, worst of ten mismatch samples at tt | | 22.0 | | dB | ≥ 20 (project row) | extracted |
-| Same, worst / tenth percentile / median of 100 samples at tt | | 18.4 / 23.8 / 31.0 | | dB | | extracted, `make mismatch` |
+| Same, worst / tenth percentile / median of 100 samples at tt | | 18.3 / 23.8 / 31.1 | | dB | | extracted, `make mismatch` |
 | Same, on the schematic, where the five Q1 instances keep their own draws | | 23.5 / 28.7 / 35.9 | | dB | | schematic, `make mismatch` |
 
 NF comes from ngspice .noise. The npn13G2 model gives uncorrelated base and collector shot noise, so the correlation between the two is not modelled. The gain imbalance is the sigma of ten fixed-seed mismatch samples at tt, untrimmed, of the difference between |out_p| and |out_n|. A gain difference between the halves is a common-mode part of the output, which the stage-2 centre tap shorts, so the figure is small.
