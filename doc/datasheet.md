@@ -41,7 +41,7 @@ These are the levels up to which every device stays within the kit's safe operat
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
 
-The RF input rating comes from `make strong` on the four extracted cells with the split Q1, run before the iref clamp went into the bias cell. The clamp is off in operation, and no sign-off figure moved with it.
+The RF input rating comes from `make strong` on the four extracted cells as this file describes them, with the split Q1 and the iref clamp.
 
 ## Operating conditions
 
