@@ -479,3 +479,9 @@ cells drawn, except where the design notes name a schematic or development run.
      - Not done yet. The run was not repeated on the fully drawn core, and the rating stays that of
        the core before the taps.
      - pending key strong_input_rerun
+   * - F9
+     - The absolute maximum ratings omitted their runs' conditions: a 1 MΩ leak into iref, a 1 µs
+       ramp, and steps read after settling.
+     - datasheet
+     - The ratings name them, and the cases that pass a limit.
+     - ``make corners``, ``make strong``

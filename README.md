@@ -79,9 +79,9 @@ The nominal rejection holds only for a symmetric circuit. Each stage-1 input tra
 
 The Friis model (aqunel/model.py) cascades the two stages at each corner from block sweeps that the model bench makes on the extracted core. It cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side. Each stage's voltage gain and cubic coefficient come from five tone steps between -50 and -25 dBm, fitted on the same voltages, and each stage's noise from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance into the AGC and 100 Ω. The cascade gives Sdd21 = 2 A1 A2, F = F1 + (F2 - 1) / G1 and the input intercept. Its NF matches the .noise of the whole LNA within 0.01 dB at every corner. `make model` writes the per-stage figures and the comparison to build/model/summary.md.
 
-The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the run is 0.12 V. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
+The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, each step read over its last 4 ns, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the last 4 ns of each step is 0.12 V. A tone that arrives at 0 dBm from no signal takes the stage-1 cascode past its 1.6 V Vce limit at slow_cold for a few nanoseconds. The datasheet's absolute maximum ratings give the figures of that case and of weaker tones from rest, from development runs. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. At tt and slow_hot, also at 1.89 V and now part of the configuration, a 10 ns reference edge first took the reference transistor to 1.64 V and 1.83 V of Vce. A PMOS clamp from iref to vss, gated by vbias and off in operation, now holds every HBT at 1.56 V or less at all four corners (`signoff sim corners/crossings.toml power_up`, extracted). Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. At tt and slow_hot, also at 1.89 V and now part of the configuration, a 10 ns reference edge first took the reference transistor to 1.64 V and 1.83 V of Vce. A PMOS clamp from iref to vss, gated by vbias and off in operation, now holds every HBT at 1.56 V or less at all four corners (`signoff sim corners/crossings.toml power_up`, extracted), with vdd ramped in 1 µs and the 1 MΩ from vdd to iref that every bench puts across the reference. Without that 1 MΩ, or with vdd and the reference ramped up together in 10 ns, the reference transistor passes 1.6 V as the reference current arrives, and with no reference and no leak the stage-1 input transistors settle above 1.6 V at 85 °C and 1.89 V. The datasheet's supply rating gives the figures of these development runs. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
 The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
 

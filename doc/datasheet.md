@@ -31,15 +31,17 @@ One half is drawn. The other half is its mirror image.
 
 ## Absolute maximum ratings
 
-These are the levels up to which every device stays within the kit's safe operating limits in simulation. They come from the strong-input run of `make strong` (a 24 GHz tone stepped from -30 to 0 dBm at fast_cold and slow_cold on the extracted core, at maximum gain) and the power-up run of `make corners`. Nothing beyond them was simulated.
+These are the levels up to which every device stays within the kit's safe operating limits in simulation, under the conditions of the runs that set them. They come from the strong-input run of `make strong` (a 24 GHz tone stepped from -30 to 0 dBm at fast_cold and slow_cold on the extracted core, at maximum gain) and the power-up run of `make corners`. Each row names the conditions of its run and the cases outside them that take a device past its limit. Those cases come from development runs on the extracted core, with changed copies of the power_up and lna_strong decks that no make target runs. Nothing else was simulated.
 
 | Parameter | Rating | Set by |
 |---|---|---|
-| Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V, with the reference 1 µs late with a 10 ns edge or never, keeps every HBT under its 1.6 V Vce limit at all four corners (1.56 V at most). |
-| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the run is 0.117 V (fast_cold, at -16 dBm) and 0.120 V (slow_cold, at -8 dBm). |
+| Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V (vdd ramped in 1 µs, 1 MΩ from vdd to iref, the reference 1 µs late with a 10 ns edge or never) keeps every HBT under its 1.6 V Vce limit at all four corners (1.56 V at most). Without that 1 MΩ, or with vdd and the reference ramped up together in 10 ns, the reference transistor passes 1.6 V as the reference current arrives (1.86 V at tt in both cases). With no reference and no leak, the stage-1 input transistors settle above 1.6 V at 85 °C and 1.89 V (1.65 V at slow_hot, 1.67 V with ff devices). |
+| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run, for a tone raised from -30 dBm in 2 dB steps of 16 ns, each read over its last 4 ns. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the last 4 ns of each step is 0.117 V (fast_cold, at -16 dBm) and 0.120 V (slow_cold, at -8 dBm). A tone that arrives at 0 dBm from no signal takes the stage-1 cascode past its 1.6 V Vce limit at slow_cold for a few nanoseconds (1.64 V for a tone that rises from rest in 1 ns). From rest, -2 dBm reaches 1.61 V and -6 dBm 1.58 V at slow_cold, and 0 dBm reaches 1.56 V at fast_cold. |
 | Temperature | -40 to 85 °C | the specification's range, which is the range simulated |
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
+
+Note that the 1 MΩ, which every bench puts across the reference source, leaks about 1 µA into iref while vdd comes up. That current runs the mirror, so vbias already sits near 0.68 V (tt) when the reference arrives, and the loop takes the reference within about 20 ns. A reference that leaks nothing into iref before it comes, such as a source that is switched off, leaves vbias near 0 V. The iref clamp then holds iref only about one Vsg (1.3 V at 250 µA) over a vbias that is still rising, so the collector of the reference transistor passes 1.6 V before the loop takes over. With no reference and no leak, Q1 and Q3 carry no current, and the collectors of Q1 float up under the cascodes.
 
 The RF input rating comes from `make strong` on the four extracted cells as this file describes them, with the split Q1 and the iref clamp.
 
