@@ -41,7 +41,7 @@ These are the levels up to which every device stays within the kit's safe operat
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
 
-Note that the 1 MΩ, which every bench puts across the reference source, leaks about 1 µA into iref while vdd comes up. That current runs the mirror, so vbias already sits near 0.68 V (tt) when the reference arrives, and the loop takes the reference within about 20 ns. A reference that leaks nothing into iref before it comes, such as a source that is switched off, leaves vbias near 0 V. The iref clamp then holds iref only about one Vsg (1.3 V at 250 µA) over a vbias that is still rising, so the collector of the reference transistor passes 1.6 V before the loop takes over. With no reference and no leak, Q1 and Q3 carry no current, and the collectors of Q1 float up under the cascodes.
+Note that the 1 MΩ, which every bench puts across the reference source, leaks about 1 µA into iref while vdd comes up. That current runs the mirror, so vbias already sits near 0.68 V (tt) when the reference arrives, and the loop takes the reference within about 20 ns. A reference that leaks nothing into iref before it comes, such as a source that is switched off, leaves vbias near 0 V. The iref clamp then holds iref only about one Vsg (1.3 V at 250 µA) over a vbias that is still rising, and the collector of the reference transistor rises with it until the loop takes over. With no reference and no leak, Q1 and Q3 carry no current, and the collectors of Q1 float up under the cascodes. The figures of this paragraph come from the development runs at tt on the extracted core.
 
 The RF input rating comes from `make strong` on the four extracted cells as this file describes them, with the split Q1 and the iref clamp.
 
