@@ -33,7 +33,7 @@ $(error BAND is 24 or 17, not $(BAND))
 endif
 READ := SIGNOFF_BAND=$(BAND) $(PYTHON)
 
-.PHONY: all netlist gds layout typ backoff corners model mismatch strong datasheet check test signoff clean
+.PHONY: all netlist gds linespace layout typ backoff corners model mismatch strong datasheet check test signoff clean
 
 all: netlist
 
@@ -64,6 +64,11 @@ build/layout/%.gds: layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 gds: $(GDS)
+
+# the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn cells, which the kit's deck that
+# signoff runs does not mark where both lines are wide; exit 1 on any marker
+linespace: gds $(PYTHON_STAMP)
+	$(PYTHON) -m aqunel.linespace $(GDS)
 
 # extraction and the pictures of doc/, which are committed; the floor plan is a picture only
 layout: netlist gds
@@ -147,7 +152,7 @@ test: $(PYTHON_STAMP)
 signoff: netlist gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: $(PYTHON_STAMP) test signoff
+check: $(PYTHON_STAMP) test linespace signoff
 
 clean:
 	rm -rf build

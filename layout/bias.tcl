@@ -130,7 +130,8 @@ proc bar {x l nf first yb {x1 {}} {x2 {}}} {
 }
 
 # npn13G2 by its emitter: collector and base bars widened on Metal1 and strapped on Metal2,
-# the substrate ring contacted all round
+# the substrate ring contacted all round. The base strap stops 0.24 um short of the cell's emitter
+# Metal2, the space that Mn.e asks beside a line wider than 0.39 um.
 proc npn {x y} {
     put npn13G2_nx1 $x $y
     rect metal1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.7}]
@@ -138,7 +139,7 @@ proc npn {x y} {
     rect metal2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 1.7}]
     rect metal1 [expr {$x - 0.975}] [expr {$y - 1.9}] [expr {$x + 0.975}] [expr {$y - 1.02}]
     rect via1 [expr {$x - 0.8}] [expr {$y - 1.8}] [expr {$x + 0.8}] [expr {$y - 1.12}]
-    rect metal2 [expr {$x - 0.925}] [expr {$y - 1.9}] [expr {$x + 1.67}] [expr {$y - 1.02}]
+    rect metal2 [expr {$x - 0.925}] [expr {$y - 1.9}] [expr {$x + 1.67}] [expr {$y - 1.025}]
     ring [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y + 3.58}]
 }
 
@@ -294,7 +295,7 @@ foreach x {40.9 44.5 48.2 63.2} y {108.4 108.4 109.95 109.95} {
 
 # bases: feeds up to the base straps
 foreach x {40.2 47.4 54.6 61.8} {
-    rect metal2 [expr {$x + 1.27}] 95.85 [expr {$x + 1.67}] 99.98
+    rect metal2 [expr {$x + 1.27}] 95.85 [expr {$x + 1.67}] 99.975
 }
 
 # vbias: three feeds, Rpull, Mout, Cbias and the pin

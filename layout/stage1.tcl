@@ -126,8 +126,10 @@ proc draw_half {} {
     # The strap runs below the bars rather than over them, to keep it away from the emitter stacks.
     # It is 1.8 um wide to hold down the base resistance of the longer row. Metal3 on top would halve
     # that resistance, but its capacitance to vss and emit costs 0.07 dB of stage gain at slow_hot.
+    # The stack stands 0.22 um off the ring's side and its Metal1 tie, as M1.e asks beside a line
+    # wider than 0.3 um.
     rect metal5 28.8 17.6 33.8 21.8
-    stack 1 5 30.7 17.6 33.8 21.8
+    stack 1 5 30.72 17.6 33.8 21.78
     rect metal1 33.6 17.6 34.025 18.98
     foreach u $q1 {
         rect metal1 [expr {$u - 0.975}] 17.6 [expr {$u + 2.825}] 18.98

@@ -158,12 +158,12 @@ rect m1 39.4 -5.95 39.9 [expr {$q3y - 3.13}]
 # base bar, fed at both ends from the DC block
 # A via cut is about 9 ohm, so the top plate reaches Metal1 through wide stacks. The one beside the
 # Q3 ring has about 50 cuts a level, and the one at the far end about 20, over a Metal5 strap that clears
-# the emitter lead.
+# the emitter lead. The bar ends 0.22 um short of the ring's right side (M1.e).
 rect $m1to5 36.1 [expr {$q3y - 3.4}] 39.2 [expr {$q3y + 0.6}]
 rect m1 39.2 [expr {$q3y - 2.1}] 41.4 [expr {$q3y + 0.4}]
-rect m1 41.4 [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.02}]
-rect $m1to5 [expr {$xq + 8.95}] [expr {$q3y - 2.1}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
-rect m5 39.2 [expr {$q3y - 2.4}] [expr {$xq + 13.55}] [expr {$q3y - 1.2}]
+rect m1 41.4 [expr {$q3y - 2.1}] [expr {$xq + 13.53}] [expr {$q3y - 1.02}]
+rect $m1to5 [expr {$xq + 8.95}] [expr {$q3y - 2.1}] [expr {$xq + 13.53}] [expr {$q3y - 1.2}]
+rect m5 39.2 [expr {$q3y - 2.4}] [expr {$xq + 13.53}] [expr {$q3y - 1.2}]
 
 # DC block turned over: top plate on the base, bottom plate on in
 # The Metal5 bottom plate then shields the base from the lossy substrate. The base path stays as short as
@@ -182,11 +182,12 @@ rect m1 [expr {$xq - 0.925}] [expr {$q3y + 1.02}] [expr {$xq + 12.025}] [expr {$
 rect {m1 m2 via1} [expr {$xq - 0.8}] [expr {$q3y + 1.7}] [expr {$xq + 11.9}] [expr {$q3y + 2.3}]
 rect m2 [expr {$xq - 0.925}] [expr {$q3y + 1.7}] [expr {$xq + 12.025}] [expr {$q4y + 0.77}]
 
-# cascode base bar, fed like the base from the decoupling capacitor
-rect $m1to5 36.65 [expr {$q4y - 3.0}] 39.2 [expr {$q4y + 4.0}]
+# cascode base bar, fed like the base from the decoupling capacitor; its stack stands 0.22 um off the
+# Q4 ring's left side, as M1.e asks beside a line wider than 0.3 um
+rect $m1to5 36.65 [expr {$q4y - 3.0}] 39.18 [expr {$q4y + 4.0}]
 rect {m5 m6 via5} 37.2 [expr {$q4y - 3.0}] 39.2 [expr {$q4y + 4.0}]
 rect m6 37.2 [expr {$q4y + 4.0}] 39.2 15.0
-rect m1 39.2 [expr {$q4y - 2.41}] 41.4 [expr {$q4y - 0.21}]
+rect m1 39.18 [expr {$q4y - 2.41}] 41.4 [expr {$q4y - 0.21}]
 rect m1 41.4 [expr {$q4y - 2.11}] [expr {$xq + 12.075}] [expr {$q4y - 1.02}]
 
 # cascode base feed

@@ -117,12 +117,12 @@ As at 24 GHz, the -25 dBm row holds at typical only and the other corners are pr
 
 ## Layout
 
-Each drawn cell is one Magic Tcl script in layout/. The RF cells have their two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml, signoff/bias.toml) that runs the kit's DRC deck, LVS and one row on the block alone.
+Each drawn cell is one Magic Tcl script in layout/. The RF cells have their two halves mirrored about the vertical axis. The npn13G2 devices come from IHP's KLayout PCell (layout/npn.py), and cap_cmim and rppd from Magic's generators. `make layout` draws the cells, extracts them with `signoff extract` and writes the pictures below, which are committed. Each cell also has its own configuration (signoff/stage1.toml, signoff/stage2.toml, signoff/agc.toml, signoff/bias.toml) that runs the kit's DRC deck, LVS and one row on the block alone. That deck marks no M1.e or Mn.e space between two lines that are both wider than the rule's width, so `make linespace`, which `make check` runs, holds the four cells to the wide-line space rules M1.e, M1.f and M2.e to M5.f as the kit's rules word them (aqunel/linespace.py).
 
 | Cell | Size (µm) | Block row, extracted, worst corner |
 |---|---|---|
 | stage1 | 233.6 × 65.7 | gain to the collectors 0.85 dB at slow_hot (≥ 0.76) |
-| stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.15 dB at slow_hot (≥ -0.25) |
+| stage2 | 147.0 × 79.1 | gain into 100 Ω with the AGC off, -0.16 dB at slow_hot (≥ -0.25) |
 | agc | 33.0 × 33.5 | full-on attenuation across 300 Ω, 9.2 dB at slow_hot (≥ 8) |
 | bias | 102.0 × 134.0 | stage-1 current in a DC replica of stage 1, 5.01 mA at slow_hot and 5.09 mA at fast_cold (4.9 to 5.2) |
 
