@@ -485,3 +485,9 @@ cells drawn, except where the design notes name a schematic or development run.
      - datasheet
      - The ratings name them, and the cases that pass a limit.
      - ``make corners``, ``make strong``
+   * - F10
+     - Wide lines in stage1, stage2 and bias stood at the plain minimum space from other wide lines,
+       against M1.e and Mn.e, and the kit's deck marks no such space.
+     - breaks the kit's rules in three cells
+     - Each keeps 0.22 µm of Metal1 or 0.24 µm of Metal2.
+     - ``make linespace``, pending key kit_deck_wide_line_space

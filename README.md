@@ -47,22 +47,22 @@ step1_n, step2_n, step3_n --> AGC segment gates, each through 10.4 kΩ of rppd
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that adds the iref clamp to the bias cell, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
+Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make check`) on the commit that carries this README, with all four cells extracted from their layouts (capacitance only). NF comes from ngspice .noise, whose npn13G2 model has uncorrelated base and collector shot noise.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | NF at 24 GHz (dB) | ≤ 5.0 | 3.27 | 4.36 | 2.94 | 2.29 |
 | Sdd21 at 24 GHz, maximum gain (dB) | ≥ 13 | 20.8 | 17.0 | 20.6 | 24.0 |
-| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -13.3 | -12.5 | -12.5 | -11.2 |
+| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting (dB) | ≤ -8 | -13.4 | -12.6 | -12.5 | -11.2 |
 | Sdd12 at 24 GHz (dB) | ≤ -30 | -72.6 | -69.9 | -71.5 | -75.5 |
-| Least K, 1 to 60 GHz, dd and cc | > 1 | 62.8 | 103.6 | 71.3 | 36.9 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 62.8 | 103.5 | 71.3 | 36.8 |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.977 | 0.971 | 0.977 | 0.979 |
 | AGC range at 24 GHz (dB) | ≥ 10 | 13.8 | 11.3 | 12.5 | 16.7 |
 | Common-mode rejection, Sdd21 less Scc21 at 24 GHz (dB) | ≥ 20 | 47.5 | 41.2 | 41.6 | 42.6 |
 | Rejection under mismatch, Sdd21 less Sdc21, worst of ten samples (dB) | ≥ 20 at tt | 22.0 | | | |
 | Tone gain, -40 dBm at 24 GHz (dB) | ≥ 13 | 20.8 | 16.9 | 20.6 | 24.0 |
 | Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.21 | 0.11 | 0.20 | 0.32 |
-| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.89 | 0.44 | 0.98 | 1.53 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.90 | 0.44 | 0.99 | 1.53 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
 | Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.4 |
 | Bias loop phase margin, lower bound, both lines (deg) | ≥ 45 | 60 | 60 | 60 | 51.2 |
@@ -75,15 +75,15 @@ Every figure below comes from `signoff run signoff/aqunel.toml` (run by `make ch
 
 The -25 dBm row is a project row at typical only. The other corners are printed from the same runs and hold no limit. The stretch row for NF at typical (4.0 dB) is met at 3.27 dB. The IIP3 stretch row is missed at every corner after three more recorded attempts and stays listed in signoff/pending. The worst Sdd22 at maximum gain misses the project's -10 dB row at every corner and is listed in signoff/pending, with the three attempts in the design notes. Every bench finds its operating point at every corner with one simulator option, a 100 GΩ shunt from every node to ground, which the design notes explain (the operating point).
 
-The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is drawn as five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. signoff's extraction merges those instances back into one device per half, so the extracted netlist draws one mismatch for all five and cannot show the split. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst, extracted). Over 100 samples at tt, `make mismatch` gives 18.3 dB at worst, 23.8 dB at the tenth percentile and 31.1 dB median on the extracted core, with 2 samples under 20 dB, and 23.5, 28.7 and 35.9 dB with none under 20 dB on the schematic, where each instance keeps its own draw. The extracted figure stays listed in signoff/pending as a tool item. Over the first 30 seeds at slow_hot (extracted), Sdd21 spans 16.2 to 17.4 dB and NF 4.28 to 4.49 dB, and every sample finds its operating point. What is still open is listed in signoff/pending, which CI prints.
+The nominal rejection holds only for a symmetric circuit. Each stage-1 input transistor is drawn as five instances, because the kit draws each instance's area mismatch separately and the Q1 pair was found to set the rejection under mismatch. signoff's extraction merges those instances back into one device per half, so the extracted netlist draws one mismatch for all five and cannot show the split. The project row cmrr_mismatch holds Sdd21 less Sdc21 to 20 dB in each of CI's ten fixed-seed samples at tt (22.0 dB at worst, extracted). Over 100 samples at tt, `make mismatch` gives 18.2 dB at worst, 23.8 dB at the tenth percentile and 31.1 dB median on the extracted core, with 2 samples under 20 dB, and 23.5, 28.7 and 35.9 dB with none under 20 dB on the schematic, where each instance keeps its own draw. The extracted figure stays listed in signoff/pending as a tool item. Over the first 30 seeds at slow_hot (extracted), Sdd21 spans 16.2 to 17.5 dB and NF 4.28 to 4.49 dB, and every sample finds its operating point. What is still open is listed in signoff/pending, which CI prints.
 
 The Friis model (aqunel/model.py) cascades the two stages at each corner from block sweeps that the model bench makes on the extracted core. It cuts the LNA at the stage-2 input pins, with Trans2 on the stage-1 side. Each stage's voltage gain and cubic coefficient come from five tone steps between -50 and -25 dBm, fitted on the same voltages, and each stage's noise from .noise. Stage 1 is swept with stage 2 attached, and stage 2 from the stage-1 output impedance into the AGC and 100 Ω. The cascade gives Sdd21 = 2 A1 A2, F = F1 + (F2 - 1) / G1 and the input intercept. Its NF matches the .noise of the whole LNA within 0.01 dB at every corner. `make model` writes the per-stage figures and the comparison to build/model/summary.md.
 
 The strong-input run (`make strong`, a 24 GHz tone stepped from -30 to 0 dBm in 2 dB steps of 16 ns at fast_cold and slow_cold, each step read over its last 4 ns, all four cells extracted, maximum gain) sets the absolute maximum input. No device reaches the kit's limit up to 0 dBm at either corner, and the least margin to any limit over the last 4 ns of each step is 0.12 V. A tone that arrives at 0 dBm from no signal takes the stage-1 cascode past its 1.6 V Vce limit at slow_cold for a few nanoseconds. The datasheet's absolute maximum ratings give the figures of that case and of weaker tones from rest, from development runs. Before the collector clamp, the stage-1 cascode Q2 reached its limit at -17.2 dBm (fast_cold).
 
-`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 14 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. At tt and slow_hot, also at 1.89 V and now part of the configuration, a 10 ns reference edge first took the reference transistor to 1.64 V and 1.83 V of Vce. A PMOS clamp from iref to vss, gated by vbias and off in operation, now holds every HBT at 1.56 V or less at all four corners (`signoff sim corners/crossings.toml power_up`, extracted), with vdd ramped in 1 µs and the 1 MΩ from vdd to iref that every bench puts across the reference. Without that 1 MΩ, or with vdd and the reference ramped up together in 10 ns, the reference transistor passes 1.6 V as the reference current arrives, and with no reference and no leak the stage-1 input transistors settle above 1.6 V at 85 °C and 1.89 V. The datasheet's supply rating gives the figures of these development runs. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
+`make corners` is `signoff run corners/crossings.toml`. That configuration holds every row of signoff/aqunel.toml at the four sign-off corners and at four crossings of the ranges (ff at 85 °C and 1.71 V, ss at -40 °C and 1.89 V, and the transistors against the passives), and adds rows of its own. The run at the commit that carries this README took about 15 minutes with four cores on the extracted core, all four cells from their layouts. Every row holds at the crossings except Sdd22 at maximum gain, which misses there as at the sign-off corners (-8.1 dB at worst). NF is at most 3.51 dB and S11 at most -11.2 dB at the crossings, and the common-mode rejection at least 41.2 dB anywhere. With 1 nH in series with vdd at fast_cold, K stays at 13.1 or more and |Δ| at 0.979 or less. In the power-up rows, with vdd ramped to 1.89 V in 1 µs at fast_cold and slow_cold, no HBT passes 1.58 V of Vce whether the reference comes 1 µs late or never (the reference transistor as the reference arrives, slow_cold), and the supply settles at 10.3 mA once it comes. That run judged the power-up rows at the cold corners only. At tt and slow_hot, also at 1.89 V and now part of the configuration, a 10 ns reference edge first took the reference transistor to 1.64 V and 1.83 V of Vce. A PMOS clamp from iref to vss, gated by vbias and off in operation, now holds every HBT at 1.56 V or less at all four corners (`signoff sim corners/crossings.toml power_up`, extracted), with vdd ramped in 1 µs and the 1 MΩ from vdd to iref that every bench puts across the reference. Without that 1 MΩ, or with vdd and the reference ramped up together in 10 ns, the reference transistor passes 1.6 V as the reference current arrives, and with no reference and no leak the stage-1 input transistors settle above 1.6 V at 85 °C and 1.89 V. The datasheet's supply rating gives the figures of these development runs. Drain-to-bulk on the sg13_hv devices of the bias cell reaches 1.88 V against the 1.6 V that the sg13_hv card gives its junctions, which stays listed as open.
 
-The back-off sweep (`make backoff`, extracted core with the repairs, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.26 dB against 3.30 dB there, with a worst S11 of -10.9 dB over the corners where 1200 µm would give -8.7 dB.
+The back-off sweep (`make backoff` at the commit that carries this README, extracted core, every length at all four corners) is plotted below. With C1 at 9 µm, the lossless Trans1 gives its least NF at 1200 µm, and the chosen 1100 µm gives 3.27 dB against 3.32 dB there, with a worst S11 of -11.2 dB over the corners where 1200 µm would give -8.5 dB.
 
 ![Back-off sweep](doc/backoff.png)
 
@@ -91,7 +91,7 @@ The back-off sweep (`make backoff`, extracted core with the repairs, every lengt
 
 spice/aqunel17.spice builds a 17 GHz Aqunel from the same four drawn cells. Only the top-level passives change. Every inductor and line has Q = 7 at 17 GHz, the emitter inductors scale as 1/f so that their DC resistance and the bias replicas stay as they are, and the loads and centre-tap feeds roughly double. At 17 GHz Lload1 has more parallel resistance, so a 650 Ω trim across the stage-2 pins (3.9 kΩ at 24 GHz) holds the gain near 21.5 dB and a -25 dBm tone within 1 dB. The design notes give the tuning runs.
 
-signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project rows with the same names and limits, at the same four corners and on the same extracted cells (S11 over 16.5 to 17.5 GHz). Its planted fault leaves Lload1 at the 24 GHz value, and the s21 row catches it. Every figure below comes from `signoff run signoff/aqunel17.toml` (run by `make check`) on the commit that adds the iref clamp to the bias cell, which ends SIGNOFF PASS.
+signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project rows with the same names and limits, at the same four corners and on the same extracted cells (S11 over 16.5 to 17.5 GHz). Its planted fault leaves Lload1 at the 24 GHz value, and the s21 row catches it. Every figure below comes from `signoff run signoff/aqunel17.toml` (run by `make check`) on the commit that carries this README, which ends SIGNOFF PASS.
 
 | Row at 17 GHz | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -99,18 +99,18 @@ signoff/aqunel17.toml holds it to the specification's rows at 17 GHz, as project
 | Sdd21, maximum gain (dB) | ≥ 13 | 21.5 | 18.6 | 21.8 | 24.2 |
 | Worst Sdd11, 16.5 to 17.5 GHz, every AGC setting (dB) | ≤ -8 | -13.0 | -12.5 | -12.9 | -10.8 |
 | Sdd12 (dB) | ≤ -30 | -79.5 | -76.6 | -78.2 | -82.4 |
-| Least K, 1 to 60 GHz, dd and cc | > 1 | 44.2 | 72.8 | 50.3 | 26.1 |
+| Least K, 1 to 60 GHz, dd and cc | > 1 | 44.2 | 72.7 | 50.3 | 26.0 |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc | < 1 | 0.976 | 0.970 | 0.977 | 0.979 |
 | AGC range (dB) | ≥ 10 | 16.6 | 13.8 | 15.2 | 19.7 |
 | Common-mode rejection, Sdd21 less Scc21 (dB) | ≥ 20 | 42.4 | 37.7 | 37.9 | 39.0 |
-| Tone gain, -40 dBm (dB) | ≥ 13 | 21.5 | 18.6 | 21.7 | 24.2 |
+| Tone gain, -40 dBm (dB) | ≥ 13 | 21.5 | 18.6 | 21.8 | 24.2 |
 | Gain drop of a -30 dBm tone (dB) | ≤ 1 | 0.15 | 0.10 | 0.16 | 0.21 |
-| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.64 | 0.41 | 0.78 | 1.03 |
+| Gain drop of a -25 dBm tone (dB) | ≤ 1 at tt | 0.64 | 0.41 | 0.79 | 1.03 |
 | Power (mW) | ≤ 20 at tt | 18.4 | | | |
-| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.4 |
+| Overshoot of the vdd current after a 10% iref step (%) | ≤ 10 | 0.0 | 0.0 | 0.0 | 4.5 |
 | Stage-1 current, both halves (mA) | 4.5 to 5.5 | 5.02 | 4.98 | 4.96 | 5.08 |
-| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.09 | 4.04 | 4.14 |
-| Friis model against the transistors, Sdd21 (dB) | ≤ 0.5 | 0.01 | 0.02 | 0.02 | 0.04 |
+| Stage-2 current, both halves (mA) | 3.78 to 4.62 | 4.11 | 4.08 | 4.04 | 4.14 |
+| Friis model against the transistors, Sdd21 (dB) | ≤ 0.5 | 0.01 | 0.02 | 0.01 | 0.04 |
 | Worst Sdd22, 16.5 to 17.5 GHz, maximum gain (dB) | (no row) | -11.1 | -8.8 | -9.1 | -8.3 |
 
 As at 24 GHz, the -25 dBm row holds at typical only and the other corners are printed without a limit. `make typ BAND=17` writes build/typ/aqunel17_tt.s4p, and the datasheet has a 17 GHz section.

@@ -36,7 +36,7 @@ These are the levels up to which every device stays within the kit's safe operat
 | Parameter | Rating | Set by |
 |---|---|---|
 | Supply vdd | 1.89 V | the top of the operating range. The power-up run at 1.89 V (vdd ramped in 1 µs, 1 MΩ from vdd to iref, the reference 1 µs late with a 10 ns edge or never) keeps every HBT under its 1.6 V Vce limit at all four corners (1.56 V at most). Without that 1 MΩ, or with vdd and the reference ramped up together in 10 ns, the reference transistor passes 1.6 V as the reference current arrives (1.86 V at tt in both cases). With no reference and no leak, the stage-1 input transistors settle above 1.6 V at 85 °C and 1.89 V (1.65 V at slow_hot, 1.67 V with ff devices). |
-| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run, for a tone raised from -30 dBm in 2 dB steps of 16 ns, each read over its last 4 ns. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the last 4 ns of each step is 0.117 V (fast_cold, at -16 dBm) and 0.120 V (slow_cold, at -8 dBm). A tone that arrives at 0 dBm from no signal takes the stage-1 cascode past its 1.6 V Vce limit at slow_cold for a few nanoseconds (1.64 V for a tone that rises from rest in 1 ns). From rest, -2 dBm reaches 1.61 V and -6 dBm 1.58 V at slow_cold, and 0 dBm reaches 1.56 V at fast_cold. |
+| RF input power at 24 GHz, 100 Ω differential, available, maximum gain | 0 dBm | the top of the run, for a tone raised from -30 dBm in 2 dB steps of 16 ns, each read over its last 4 ns. No device reaches its limit up to 0 dBm at either corner. The least margin to any device limit over the last 4 ns of each step is 0.117 V (fast_cold, at -16 dBm) and 0.119 V (slow_cold, at -8 dBm). A tone that arrives at 0 dBm from no signal takes the stage-1 cascode past its 1.6 V Vce limit at slow_cold for a few nanoseconds (1.64 V for a tone that rises from rest in 1 ns). From rest, -2 dBm reaches 1.61 V and -6 dBm 1.58 V at slow_cold, and 0 dBm reaches 1.56 V at fast_cold. |
 | Temperature | -40 to 85 °C | the specification's range, which is the range simulated |
 
 Note that the sg13_hv card gives its drain and source junctions 1.6 V (VDB_MAX, VSB_MAX), the thin-oxide figure. At a 1.89 V supply sg13_hv devices of the bias cell see up to 1.89 V from drain to bulk in the power-up run of `make corners`, with the reference and without it. The kit's process specification (HV-NMOS and HV-PMOS sections) rates these devices for 3.3 V with a junction breakdown of 12 V. The card's figure is listed as open in signoff/pending.
@@ -59,7 +59,7 @@ The RF input rating comes from `make strong` on the four extracted cells as this
 
 ## Electrical characteristics
 
-Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 24 GHz and maximum gain. The plots and the `make model` and `make datasheet` figures were made just before the iref clamp went into the bias cell, which moved no sign-off figure at the printed precision.
+Min, typ and max are taken over the four corners of the specification: tt (1.8 V, 27 °C), slow_hot (ss, 1.71 V, 85 °C), slow_cold (ss, 1.71 V, -40 °C) and fast_cold (ff, 1.89 V, -40 °C), with worst-case passives at the slow corners and best-case at fast_cold. Typ is the tt figure. Unless the source column says otherwise, each figure comes from `signoff run signoff/aqunel.toml` at the commit that carries this file, with all four cells extracted from their layouts, at 24 GHz and maximum gain. The plots of both bands and the figures of `make model`, `make datasheet`, `make strong`, `make mismatch` and `make backoff` (with BAND=17 too, where the target has it) come from those targets at the same commit.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -68,17 +68,17 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 | Sdd21 at 24 GHz, maximum gain | 17.0 | 20.8 | 24.0 | dB | ≥ 13 | extracted |
 | Sdd21, agc1 / agc2 / agc3 at tt | | 16.1 / 12.2 / 7.0 | | dB | | extracted |
 | AGC range, agc0 to agc3 | 11.3 | 13.8 | 16.7 | dB | ≥ 10 | extracted |
-| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting | -13.3 | -13.3 | -11.2 | dB | ≤ -8 | extracted |
+| Worst Sdd11, 23.5 to 24.5 GHz, every AGC setting | -13.4 | -13.4 | -11.2 | dB | ≤ -8 | extracted |
 | Worst Sdd22, 23.5 to 24.5 GHz, maximum gain | -9.4 | -9.4 | -8.3 | dB | ≤ -10 (project row, pending) | extracted |
 | Worst Sdd22, 23.5 to 24.5 GHz, every AGC setting (agc3) | -3.9 | -2.6 | -1.7 | dB | | extracted |
 | Sdd12 at 24 GHz | -75.5 | -72.6 | -69.9 | dB | ≤ -30 | extracted |
 | Scc21 at 24 GHz, maximum gain | -26.7 | -26.7 | -18.6 | dB | | extracted |
 | Common-mode rejection, Sdd21 less Scc21 at 24 GHz | 41.2 | 47.5 | 47.5 | dB | ≥ 20 (project row) | extracted |
-| Least K, 1 to 60 GHz, dd and cc, every setting | 36.9 | 62.8 | 103.6 | | > 1 | extracted |
+| Least K, 1 to 60 GHz, dd and cc, every setting | 36.8 | 62.8 | 103.5 | | > 1 | extracted |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc, every setting | 0.970 | 0.977 | 0.979 | | < 1 | extracted |
 | Tone gain, -40 dBm at 24 GHz (transient) | 16.9 | 20.8 | 24.0 | dB | ≥ 13 | extracted |
 | Gain drop of a -30 dBm tone | 0.11 | 0.21 | 0.32 | dB | ≤ 1 | extracted |
-| Gain drop of a -25 dBm tone | 0.44 | 0.89 | 1.53 | dB | ≤ 1 at tt | extracted |
+| Gain drop of a -25 dBm tone | 0.44 | 0.90 | 1.53 | dB | ≤ 1 at tt | extracted |
 | IIP3, Friis model | -18.5 | -16.3 | -13.1 | dBm | ≥ -10 (stretch, unmet) | model |
 | IIP3, two tones at 23.9 and 24.1 GHz, -40 dBm a tone | -17.2 | -15.4 | -12.2 | dBm | | extracted, `make model` |
 | Friis model Sdd21 against the transistors | 0.00 | 0.02 | 0.09 | dB | ≤ 0.5 | model and extracted |
@@ -89,9 +89,9 @@ Min, typ and max are taken over the four corners of the specification: tt (1.8 V
 | Room from vdd to iref | 0.69 | 0.96 | 1.12 | V | ≥ 0.3 | extracted |
 | Bias loop phase margin, lower bound, both lines | 51.2 | 60 | 60 | ° | ≥ 45 | extracted |
 | Overshoot of the vdd current after a 10% iref step | 0.0 | 0.0 | 4.4 | % | ≤ 10 | extracted |
-| Untrimmed gain imbalance, sigma of ten samples at tt | | 0.015 | | dB | none | extracted |
+| Untrimmed gain imbalance, sigma of ten samples at tt | | 0.016 | | dB | none | extracted |
 | Sdd21 less Sdc21 at 24 GHz, worst of ten mismatch samples at tt | | 22.0 | | dB | ≥ 20 (project row) | extracted |
-| Same, worst / tenth percentile / median of 100 samples at tt | | 18.3 / 23.8 / 31.1 | | dB | | extracted, `make mismatch` |
+| Same, worst / tenth percentile / median of 100 samples at tt | | 18.2 / 23.8 / 31.1 | | dB | | extracted, `make mismatch` |
 | Same, on the schematic, where the five Q1 instances keep their own draws | | 23.5 / 28.7 / 35.9 | | dB | | schematic, `make mismatch` |
 
 NF comes from ngspice .noise. The npn13G2 model gives uncorrelated base and collector shot noise, so the correlation between the two is not modelled. The gain imbalance is the sigma of ten fixed-seed mismatch samples at tt, untrimmed, of the difference between |out_p| and |out_n|. A gain difference between the halves is a common-mode part of the output, which the stage-2 centre tap shorts, so the figure is small.
@@ -102,7 +102,7 @@ The Friis model cascades the two stages at each corner from short block sweeps o
 
 Each plot is made by `make datasheet` (the model plot by `make model` and again by `make datasheet`) from `signoff sim` runs on the extracted core, and is committed with its generator (aqunel/datasheet.py, aqunel/model_report.py).
 
-Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain. The centre taps reject the common mode over about 15 to 32 GHz. Outside that span the common-mode gain peaks near 11 and 32 GHz, where it is still stable (K of the common mode is at least 36.9):
+Sdd21, Scc21, the common-mode rejection, Sdd11 and Sdd22 from 1 to 60 GHz at maximum gain. The centre taps reject the common mode over about 15 to 32 GHz. Outside that span the common-mode gain peaks near 11 and 32 GHz, where it is still stable (K of the common mode is at least 36.8):
 
 ![Mixed-mode S-parameters](sparams.png)
 
@@ -147,7 +147,7 @@ The mixed-mode pairs are (1, 2) for the input and (3, 4) for the output.
 
 ## Input back-off
 
-`make backoff` sweeps the Trans1 length from 600 to 2000 µm on the extracted core at every corner. With a lossless Trans1 the least NF at tt lies at 1200 µm, the NFmin-matched length. The chosen 1100 µm gives 3.26 dB against 3.30 dB there, with Trans1 at Q = 7, and its worst S11 over the corners is -10.9 dB (fast_cold) where 1200 µm would give -8.7 dB (slow_cold).
+`make backoff` sweeps the Trans1 length from 600 to 2000 µm on the extracted core at every corner. With a lossless Trans1 the least NF at tt lies at 1200 µm, the NFmin-matched length. The chosen 1100 µm gives 3.27 dB against 3.32 dB there, with Trans1 at Q = 7, and its worst S11 over the corners is -11.2 dB (fast_cold) where 1200 µm would give -8.5 dB (slow_cold).
 
 ![Back-off sweep](backoff.png)
 
@@ -163,11 +163,11 @@ The same four cells under the top level of spice/aqunel17.spice make a 17 GHz LN
 | Sdd21, agc1 / agc2 / agc3 at tt | | 15.1 / 10.5 / 4.9 | | dB | | extracted |
 | AGC range, agc0 to agc3 | 13.8 | 16.6 | 19.7 | dB | ≥ 10 | extracted |
 | Worst Sdd11, 16.5 to 17.5 GHz, every AGC setting | -13.0 | -13.0 | -10.8 | dB | ≤ -8 | extracted |
-| Worst Scc11, 16.5 to 17.5 GHz, every AGC setting | -15.4 | -13.5 | -11.2 | dB | | extracted, `make datasheet BAND=17` |
+| Worst Scc11, 16.5 to 17.5 GHz, every AGC setting | -15.5 | -13.5 | -11.2 | dB | | extracted, `make datasheet BAND=17` |
 | Worst Sdd22, 16.5 to 17.5 GHz, maximum gain | -11.1 | -11.1 | -8.3 | dB | | extracted |
 | Sdd12 at 17 GHz | -82.4 | -79.5 | -76.6 | dB | ≤ -30 | extracted |
 | Common-mode rejection, Sdd21 less Scc21 at 17 GHz | 37.7 | 42.4 | 42.4 | dB | ≥ 20 | extracted |
-| Least K, 1 to 60 GHz, dd and cc, every setting | 26.1 | 44.2 | 72.8 | | > 1 | extracted |
+| Least K, 1 to 60 GHz, dd and cc, every setting | 26.0 | 44.2 | 72.7 | | > 1 | extracted |
 | Greatest \|Δ\|, 1 to 60 GHz, dd and cc, every setting | 0.970 | 0.976 | 0.979 | | < 1 | extracted |
 | Tone gain, -40 dBm at 17 GHz (transient) | 18.6 | 21.5 | 24.2 | dB | ≥ 13 | extracted |
 | Gain drop of a -30 dBm tone | 0.10 | 0.15 | 0.21 | dB | ≤ 1 | extracted |
@@ -196,7 +196,7 @@ K and |Δ| from 1 to 60 GHz:
 
 ![Stability at 17 GHz](band17/stability.png)
 
-`make backoff BAND=17` sweeps Trans1 from 1100 to 2600 µm at every corner. With a lossless Trans1 the least NF at tt lies at 2000 µm, the NFmin-matched length. The chosen 1750 µm gives 3.09 dB against 3.21 dB there with Trans1 at Q = 7, and a worst S11 over the corners of -10.8 dB (fast_cold) where 2000 µm would give -6.7 dB (slow_hot).
+`make backoff BAND=17` sweeps Trans1 from 1100 to 2600 µm at every corner. With a lossless Trans1 the least NF at tt lies at 2000 µm, the NFmin-matched length. The chosen 1750 µm gives 3.09 dB against 3.20 dB there with Trans1 at Q = 7, and a worst S11 over the corners of -10.8 dB (fast_cold) where 2000 µm would give -6.7 dB (slow_hot).
 
 ![Back-off sweep at 17 GHz](backoff17.png)
 
