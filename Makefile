@@ -65,8 +65,8 @@ build/layout/%.gds: layout/extblock.py
 
 gds: $(GDS)
 
-# the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn cells, which the kit's deck that
-# signoff runs does not mark where both lines are wide; exit 1 on any marker
+# the kit's wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) on the drawn cells; the kit's deck that signoff
+# runs marks no M1.e or Mn.e space where both lines are wide. Exit 1 on any marker
 linespace: gds $(PYTHON_STAMP)
 	$(PYTHON) -m aqunel.linespace $(GDS)
 
